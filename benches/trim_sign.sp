@@ -1,0 +1,59 @@
+okemod trim_sign: signed offset change from trim code 16 to code 48 at cal = 1
+.include cells/okemod.spice
+
+.param tclk=3.90625u settle=32 count=64 c1=0.333333
+.csparam tclk={tclk}
+.csparam settle={settle}
+.csparam count={count}
+.csparam c1={c1}
+.csparam vdddlevel={vddd}
+
+* supplies ramp up from zero
+vdda vdda 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+
+* reference and input through their source impedances
+vrp vrefps 0 2.25
+vrn vrefns 0 0.75
+rrp vrefps vrefp 10
+rrn vrefns vrefn 10
+vip vinps 0 1.5
+vinn vinns 0 1.5
+rip vinps vinp 1k
+rin vinns vinn 1k
+
+* clock, test mode, code 16 first and 48 second
+vclk clks 0 pulse(0 {vddd} 0 2n 2n {tclk/2-2n} {tclk})
+rclk clks clk 50
+vcal cal 0 {vddd}
+vt5 trim5 0 0
+vt4 trim4 0 {vddd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda vddd 0 okemod
+cbs bs 0 20f
+
+.save v(bs) v(xdut.x1p) v(xdut.x1n)
+.control
+let tstep = tclk/8
+let tstop = (settle + count + 1) * tclk
+tran $&tstep $&tstop uic
+linearize v(bs) v(xdut.x1p) v(xdut.x1n)
+wrdata wave16.txt v(bs) v(xdut.x1p) v(xdut.x1n)
+alter vt5 dc = $&vdddlevel
+tran $&tstep $&tstop uic
+linearize v(bs) v(xdut.x1p) v(xdut.x1n)
+wrdata wave48.txt v(bs) v(xdut.x1p) v(xdut.x1n)
+let offset = 3*tclk/8
+echo "period $&tclk" > facts.txt
+echo "offset $&offset" >> facts.txt
+echo "vddd $&vdddlevel" >> facts.txt
+echo "settle $&settle" >> facts.txt
+echo "count $&count" >> facts.txt
+echo "c1 $&c1" >> facts.txt
+echo "vref 1.5" >> facts.txt
+.endc
+.end
