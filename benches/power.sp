@@ -8,17 +8,17 @@ okemod power: average power from both supplies in normal conversion
 .csparam vddalevel={vdd}
 .csparam vdddlevel={vddd}
 
-* supplies ramp up from zero
+* supplies, references and inputs ramp up from zero together
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
 * reference and input through their source impedances
-vrp vrefps 0 2.25
-vrn vrefns 0 0.75
+vrp vrefps 0 pwl(0 0 10u 2.25)
+vrn vrefns 0 pwl(0 0 10u 0.75)
 rrp vrefps vrefp 10
 rrn vrefns vrefn 10
-vip vinps 0 1.5
-vinn vinns 0 1.5
+vip vinps 0 pwl(0 0 10u 1.5)
+vinn vinns 0 pwl(0 0 10u 1.5)
 rip vinps vinp 1k
 rin vinns vinn 1k
 
@@ -38,6 +38,7 @@ cbs bs 0 20f
 
 .save i(vdda) i(vddd)
 .control
+set num_threads=1
 let tstep = tclk/8
 let tstop = (settle + count) * tclk
 let tfrom = settle * tclk

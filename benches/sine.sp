@@ -9,17 +9,19 @@ okemod sine: -6 dBFS coherent tone, whole modulator at transistor level
 .csparam tone={tone}
 .csparam vdddlevel={vddd}
 
-* supplies ramp up from zero
+* supplies, references and inputs ramp up from zero together
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
 * reference and input through their source impedances
-vrp vrefps 0 2.25
-vrn vrefns 0 0.75
+vrp vrefps 0 pwl(0 0 10u 2.25)
+vrn vrefns 0 pwl(0 0 10u 0.75)
 rrp vrefps vrefp 10
 rrn vrefns vrefn 10
-vip vinps 0 sin(1.5 {amp} {fin} {settle*tclk})
-vinn vinns 0 sin(1.5 {-amp} {fin} {settle*tclk})
+vipc vinpc 0 pwl(0 0 10u 1.5)
+vip vinps vinpc sin(0 {amp} {fin} {settle*tclk})
+vinc vinnc 0 pwl(0 0 10u 1.5)
+vinn vinns vinnc sin(0 {-amp} {fin} {settle*tclk})
 rip vinps vinp 1k
 rin vinns vinn 1k
 
@@ -39,6 +41,7 @@ cbs bs 0 20f
 
 .save v(bs) v(xdut.x1p) v(xdut.x1n)
 .control
+set num_threads=1
 let tstep = tclk/8
 let tstop = (settle + count + 1) * tclk
 tran $&tstep $&tstop uic

@@ -8,17 +8,17 @@ okemod trim_sign: signed offset change from trim code 16 to code 48 at cal = 1
 .csparam c1={c1}
 .csparam vdddlevel={vddd}
 
-* supplies ramp up from zero
+* supplies, references and inputs ramp up from zero together
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
 * reference and input through their source impedances
-vrp vrefps 0 2.25
-vrn vrefns 0 0.75
+vrp vrefps 0 pwl(0 0 10u 2.25)
+vrn vrefns 0 pwl(0 0 10u 0.75)
 rrp vrefps vrefp 10
 rrn vrefns vrefn 10
-vip vinps 0 1.5
-vinn vinns 0 1.5
+vip vinps 0 pwl(0 0 10u 1.5)
+vinn vinns 0 pwl(0 0 10u 1.5)
 rip vinps vinp 1k
 rin vinns vinn 1k
 
@@ -38,6 +38,7 @@ cbs bs 0 20f
 
 .save v(bs) v(xdut.x1p) v(xdut.x1n)
 .control
+set num_threads=1
 let tstep = tclk/8
 let tstop = (settle + count + 1) * tclk
 tran $&tstep $&tstop uic

@@ -1,8 +1,10 @@
-trimdac static transfer at all codes
+trimdac_dc: trim dac static transfer at all codes
 
 .include cells/trimdac.spice
 .include cells/trimref.spice
 .include cells/bias.spice
+
+.csparam supply={vdd}
 
 vdd vdda 0 {vdd}
 vref vr 0 0.75
@@ -14,93 +16,117 @@ xl2 ib2 ib2 vdda vdda sg13_hv_pmos w=10u l=2u
 xref vrefn ibt iref vdda 0 trimref
 
 * mirror diode nodes of ota1 held at an nmos diode voltage
-vmp mp 0 0.65
-vmn mn 0 0.65
-xdac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b iref mp mn vdda 0 trimdac
+vmp mirp 0 0.65
+vmn mirn 0 0.65
+xdac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b iref mirp mirn vdda 0 trimdac
 
-* code drive, 1 kohm per line
-vc0 s0 0 0
-vc1 s1 0 0
-vc2 s2 0 0
-vc3 s3 0 0
-vc4 s4 0 0
-vc5 s5 0 0
-vc0b s0b 0 {vdd}
-vc1b s1b 0 {vdd}
-vc2b s2b 0 {vdd}
-vc3b s3b 0 {vdd}
-vc4b s4b 0 {vdd}
-vc5b s5b 0 {vdd}
-r0 s0 c0 1k
-r1 s1 c1 1k
-r2 s2 c2 1k
-r3 s3 c3 1k
-r4 s4 c4 1k
-r5 s5 c5 1k
-r0b s0b c0b 1k
-r1b s1b c1b 1k
-r2b s2b c2b 1k
-r3b s3b c3b 1k
-r4b s4b c4b 1k
-r5b s5b c5b 1k
+* code lines as in the trim bench: msbs set per group of eight codes, lsbs
+* walked in gray order with the new switch closed before the old one opens
+vindex index 0 0
+bt0 s0 0 v = {vdd} * pwl(v(index), -1,0, 0,0, 1,0, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0)
+bt0b s0b 0 v = {vdd} * pwl(v(index), -1,1, 0,1, 1,0, 2,0, 3,0, 4,0, 5,0, 6,1, 7,1, 8,1, 9,0, 10,0, 11,0, 12,0, 13,0, 14,1, 15,1)
+bt1 s1 0 v = {vdd} * pwl(v(index), -1,0, 0,0, 1,0, 2,0, 3,0, 4,1, 5,1, 6,1, 7,1, 8,1, 9,1, 10,1, 11,0, 12,0, 13,0, 14,0, 15,0)
+bt1b s1b 0 v = {vdd} * pwl(v(index), -1,1, 0,1, 1,1, 2,1, 3,0, 4,0, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,0, 12,1, 13,1, 14,1, 15,1)
+bt2 s2 0 v = {vdd} * pwl(v(index), -1,0, 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1)
+bt2b s2b 0 v = {vdd} * pwl(v(index), -1,1, 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0)
+vt3 s3 0 0
+bt3b s3b 0 v = {vdd} - v(s3)
+vt4 s4 0 0
+bt4b s4b 0 v = {vdd} - v(s4)
+vt5 s5 0 0
+bt5b s5b 0 v = {vdd} - v(s5)
+rt0 s0 t0 1k
+rt0b s0b t0b 1k
+rt1 s1 t1 1k
+rt1b s1b t1b 1k
+rt2 s2 t2 1k
+rt2b s2b t2b 1k
+rt3 s3 t3 1k
+rt3b s3b t3b 1k
+rt4 s4 t4 1k
+rt4b s4b t4b 1k
+rt5 s5 t5 1k
+rt5b s5b t5b 1k
+
+.option reltol=1e-5
 
 .control
 set num_threads=1
-op
-let vhigh = v(vdda)
-set supply = "$&vhigh"
-destroy
-setplot const
-let vhigh = $supply
-let ip = vector(64)
-let in = vector(64)
-let code = 0
-while code < 64
-  let rest = code
-  let bit = 0
+save i(vmp) i(vmn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(index)
+set sweeps = ( )
+let group = 0
+while group < 8
+  let rest = group
+  let bit = 3
   while bit < 6
-    let b = rest - 2 * floor(rest / 2)
+    let level = (rest - 2 * floor(rest / 2)) * supply
     let rest = floor(rest / 2)
-    let on = b * vhigh
-    let off = (1 - b) * vhigh
-    set bitname = "$&bit"
-    alter vc{$bitname} dc = $&on
-    alter vc{$bitname}b dc = $&off
+    set line = "vt$&bit"
+    alter $line dc = $&level
     let bit = bit + 1
   end
-  op
-  let ip[code] = i(vmp)
-  let in[code] = i(vmn)
-  destroy
-  let code = code + 1
+  dc vindex 0 14 1
+  set sweeps = ( $sweeps $curplot )
+  let group = group + 1
 end
 
-* currents into the diode nodes, positive into mirp and mirn
-let diff = (ip - in) / 2
-let cm = ip + in
-let lsb = (diff[63] - diff[0]) / 63
-let step = vector(63)
-let k = 0
-while k < 63
-  let step[k] = (diff[k + 1] - diff[k]) / lsb - 1
-  let this = step[k]
-  echo step $&k dnl $&this
-  let k = k + 1
-end
-let dnl = vecmax(abs(step))
-let carry = 0
-let k = 7
-while k < 63
-  if abs(step[k]) > carry
-    let carry = abs(step[k])
+setplot const
+let good = 1
+let ip = vector(64)
+let in = vector(64)
+let seen = vector(64) * 0
+foreach sweep $sweeps
+  let points = length({$sweep}.v(index))
+  if points < 15
+    echo trimdac_dc: sweep $sweep stopped after $&points of 15 points
+    let good = 0
   end
-  let k = k + 8
+  let k = 0
+  while k < points
+    let code = 0
+    let weight = 1
+    let bit = 0
+    while bit < 6
+      set line = "t$&bit"
+      let level = {$sweep}.v($line)[k] / supply
+      let code = code + weight * (level gt 0.5)
+      let weight = weight * 2
+      let bit = bit + 1
+    end
+    let ip[code] = {$sweep}.i(vmp)[k]
+    let in[code] = {$sweep}.i(vmn)[k]
+    let seen[code] = 1
+    let k = k + 2
+  end
 end
-let cmmax = vecmax(abs(cm)) * 1e9
-let lsbna = lsb * 1e9
-echo lsb_na = $&lsbna
-echo dnl_lsb = $&dnl
-echo msb_dnl_lsb = $&carry
-echo cm_na = $&cmmax
+if mean(seen) < 1
+  echo trimdac_dc: not every code was reached
+  let good = 0
+end
+
+* differential current into the mirror nodes, positive where the ones density rises
+if good > 0
+  let diff = (in - ip) / 2
+  let cm = ip + in
+  let lsb = (diff[63] - diff[0]) / 63
+  let dnl = (diff[1,63] - diff[0,62]) / lsb - 1
+  let worst = vecmax(abs(dnl))
+  let carry = 0
+  let k = 7
+  while k < 63
+    if abs(dnl[k]) > carry
+      let carry = abs(dnl[k])
+    end
+    let k = k + 8
+  end
+  let cmmax = vecmax(abs(cm)) * 1e9
+  let lsbna = lsb * 1e9
+  echo lsb_na = $&lsbna
+  echo dnl_lsb = $&worst
+  echo msb_dnl_lsb = $&carry
+  echo cm_na = $&cmmax
+else
+  echo trimdac_dc: no figures
+end
 .endc
 .end

@@ -31,11 +31,19 @@ let h = v(xref.s) / v(vrefn)
 let loop = h / (1 - h)
 let magnitude = db(loop)
 let phase = cph(loop) * 180 / pi
+
+* a failed measure keeps the value set here, which is never printed
+let crossover = -1
+let phasecross = -1000
 meas ac crossover when magnitude=0 fall=1 > /dev/null
 meas ac phasecross find phase when magnitude=0 fall=1 > /dev/null
-let pm = 180 + phasecross
-echo pm_deg = $&pm
-let fc = crossover / 1e3
-echo servo crossover $&fc khz
+if (crossover gt 0) & (phasecross gt -360)
+  let pm = 180 + phasecross
+  let fc = crossover / 1e3
+  echo servo crossover $&fc khz
+  echo pm_deg = $&pm
+else
+  echo trimref_ac: the loop gain never crossed 0 db, no figure
+end
 .endc
 .end

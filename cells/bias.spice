@@ -17,20 +17,28 @@ xn2b ng ng vss vss sg13_hv_nmos w=0.5u l=20u
 * wire load estimate
 cpg pg vss 5f
 cng ng vss 5f
+csu su vss 5f
 
 * start-up
-* 600 um of pull-up keeps its standing current near 50 nA
-xs1a sua vss vdda vdda sg13_hv_pmos w=0.3u l=150u
-xs1b sub vss sua vdda sg13_hv_pmos w=0.3u l=150u
-xs1c suc vss sub vdda sg13_hv_pmos w=0.3u l=150u
-xs1d su vss suc vdda sg13_hv_pmos w=0.3u l=150u
+* The pull-up gate sits on vcasc, which is at ground while the core is off, so
+* it pulls hard then and carries only 30 to 300 nA once the core runs. Avoid a
+* series chain of very long devices here: its inner nodes have no other path and
+* are driven far below ground by channel charge at power-up.
+xs1 su vcasc vdda vdda sg13_hv_pmos w=0.3u l=40u
+* sinks 40 times the pull-up current once the core runs
 xs2 su ng vss vss sg13_hv_nmos w=2u l=1u
 xs3 pg su vss vss sg13_hv_nmos w=0.3u l=2u
 
-* cascode gate, two stacked nmos diodes
+* cascode gate, pmos diode in its own well over an nmos diode
+* The two thresholds and their drifts nearly cancel, which keeps vcasc at 1.62
+* to 1.78 v over corners and temperature, inside the 1.6 to 1.8 v that keeps
+* the up-shifter lv drains below 1.5 v.
 xp3 vcasc pg vdda vdda sg13_hv_pmos w=15u l=4u ng=3
-xn3b vcasc vcasc vd vss sg13_hv_nmos w=0.5u l=4u
-xn3c vd vd vss vss sg13_hv_nmos w=0.5u l=4u
+* sizes set the centre of the window, 1.70 v
+xd3p vm vm vcasc vcasc sg13_hv_pmos w=1.5u l=6u
+xd3n vm vm vss vss sg13_hv_nmos w=1u l=1.2u
+* 0.5 pf holds vcasc against the shifter edges
+xcv vcasc vss cap_cmim w=18u l=18u
 
 * outputs
 xo1a c1 ng vss vss sg13_hv_nmos w=0.5u l=20u

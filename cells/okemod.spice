@@ -33,4 +33,24 @@ xadd up un x1p x1n x2p x2n vcm p1 p1b p2 p2b yp yn vdda vss adder
 xcmp yp yn cmpclk dp dn vdda vss comparator
 xdown dp dn bs vddd vss downshift
 
+* pin and wire loads, estimated until drawn
+* the clock pin also keeps its edge from meeting only a few ff of lv gate
+cwclk clk vss 50f
+cwcal cal vss 20f
+cwt0 trim0 vss 20f
+cwt1 trim1 vss 20f
+cwt2 trim2 vss 20f
+cwt3 trim3 vss 20f
+cwt4 trim4 vss 20f
+cwt5 trim5 vss 20f
+cwinp vinp vss 50f
+cwinn vinn vss 50f
+cwbs bs vss 20f
+
+* reference decoupling, 10 pf per rail against the 1 pf sampling kicks
+xdrp1 vrefp vss cap_cmim w=57.7u l=57.7u
+xdrp2 vrefp vss cap_cmim w=57.7u l=57.7u
+xdrn1 vrefn vss cap_cmim w=57.7u l=57.7u
+xdrn2 vrefn vss cap_cmim w=57.7u l=57.7u
+
 .ends

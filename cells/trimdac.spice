@@ -6,41 +6,41 @@ xpd iref iref vdda vdda sg13_hv_pmos w=32u l=60u ng=64
 
 * binary lsb cells
 xpc0 d0 iref vdda vdda sg13_hv_pmos w=0.5u l=60u ng=1
-xsp0 mirp t0b d0 vdda sg13_hv_pmos w=0.6u l=0.5u
-xsn0 mirn t0 d0 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsp0 mirp t0 d0 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsn0 mirn t0b d0 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpc1 d1 iref vdda vdda sg13_hv_pmos w=1u l=60u ng=2
-xsp1 mirp t1b d1 vdda sg13_hv_pmos w=0.6u l=0.5u
-xsn1 mirn t1 d1 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsp1 mirp t1 d1 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsn1 mirn t1b d1 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpc2 d2 iref vdda vdda sg13_hv_pmos w=2u l=60u ng=4
-xsp2 mirp t2b d2 vdda sg13_hv_pmos w=0.6u l=0.5u
-xsn2 mirn t2 d2 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsp2 mirp t2 d2 vdda sg13_hv_pmos w=0.6u l=0.5u
+xsn2 mirn t2b d2 vdda sg13_hv_pmos w=0.6u l=0.5u
 
 * unary msb cells, eight units each
 xpm1 m1 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp1 mirp e1b m1 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn1 mirn e1 m1 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp1 mirp e1 m1 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn1 mirn e1b m1 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm2 m2 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp2 mirp e2b m2 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn2 mirn e2 m2 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp2 mirp e2 m2 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn2 mirn e2b m2 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm3 m3 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp3 mirp e3b m3 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn3 mirn e3 m3 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp3 mirp e3 m3 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn3 mirn e3b m3 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm4 m4 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp4 mirp t5b m4 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn4 mirn t5 m4 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp4 mirp t5 m4 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn4 mirn t5b m4 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm5 m5 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp5 mirp e5b m5 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn5 mirn e5 m5 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp5 mirp e5 m5 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn5 mirn e5b m5 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm6 m6 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp6 mirp e6b m6 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn6 mirn e6 m6 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp6 mirp e6 m6 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn6 mirn e6b m6 vdda sg13_hv_pmos w=0.6u l=0.5u
 xpm7 m7 iref vdda vdda sg13_hv_pmos w=4u l=60u ng=8
-xmp7 mirp e7b m7 vdda sg13_hv_pmos w=0.6u l=0.5u
-xmn7 mirn e7 m7 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmp7 mirp e7 m7 vdda sg13_hv_pmos w=0.6u l=0.5u
+xmn7 mirn e7b m7 vdda sg13_hv_pmos w=0.6u l=0.5u
 
-* one unit always into mirn, so code 32 is balanced
+* one unit always into mirp, so code 32 is balanced
 xpx dx iref vdda vdda sg13_hv_pmos w=0.5u l=60u ng=1
-xsx mirn vss dx vdda sg13_hv_pmos w=0.6u l=0.5u
+xsx mirp vss dx vdda sg13_hv_pmos w=0.6u l=0.5u
 
 * common-mode return, half of full scale from each side
 xpr nd iref vdda vdda sg13_hv_pmos w=8u l=60u ng=16
@@ -100,6 +100,23 @@ xi6p e6 e6b vdda vdda sg13_hv_pmos w=1u l=0.5u
 xi6n e6 e6b vss vss sg13_hv_nmos w=0.6u l=0.5u
 xi7p e7 e7b vdda vdda sg13_hv_pmos w=1u l=0.5u
 xi7n e7 e7b vss vss sg13_hv_nmos w=0.6u l=0.5u
+
+* clamps on the source nodes
+* While iref first falls at power-up, the long sources draw their channel charge
+* from these small nodes, which would swing to -2.3 v. An nmos with its gate at
+* vss holds each node above about -0.4 v and stays off in operation.
+* minimum size adds little load to the node
+xcld0 vdda vss d0 vss sg13_hv_nmos w=0.3u l=0.45u
+xcld1 vdda vss d1 vss sg13_hv_nmos w=0.3u l=0.45u
+xcld2 vdda vss d2 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm1 vdda vss m1 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm2 vdda vss m2 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm3 vdda vss m3 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm4 vdda vss m4 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm5 vdda vss m5 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm6 vdda vss m6 vss sg13_hv_nmos w=0.3u l=0.45u
+xclm7 vdda vss m7 vss sg13_hv_nmos w=0.3u l=0.45u
+xcldx vdda vss dx vss sg13_hv_nmos w=0.3u l=0.45u
 
 * wire load estimate
 cref iref vss 20f

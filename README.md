@@ -1,0 +1,52 @@
+# Okemod
+
+Okemod is a second-order, single-bit, fully feedforward switched-capacitor delta-sigma modulator macro for
+the precision measurement channel of a microcontroller. It is built from sg13_hv devices on IHP SG13G2,
+runs from a 3.0 to 3.6 V analog supply with a 1.08 to 1.32 V digital interface, samples at 256 kHz with an
+oversampling ratio of 128 (1 kHz signal band), and carries a 6-bit current trim of the first amplifier's
+offset that a trim-search state machine sets on the tester.
+
+```
+                   vcm
+                    |
+ vinp, vinn --[calmux]--+--> int1sc + ota1 --x1--> int2sc + ota2 --x2
+                        |        ^        ^            |              |
+                        |  dp/dn |        | mirp/mirn  |              |
+                        |        |     trimdac <-- upshift x6 <-- trim[5:0]
+                        +------------------------> adder <-----------+
+                                                     |
+ clk --> upshift --> clockgen --> p1 p1e p2 p2e   comparator --> downshift --> bs
+ cal --> upshift ---------------> calmux
+ bias --> ota1 ota2 trimref upshift        trimref (vrefn across rppd) --> trimdac
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands, from a clone that sits beside the project's `shared` folder, on a machine with ngspice 45,
+the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
+
+    apt-get install -y tcl make gnuplot-nox && make sine     # transistor-level sine at tt, SNDR and build/sine_spectrum.png
+    .ci/run                                                 # installs what it uses, then runs `make test`
+
+`make test` runs `make unit` (the DFT and bitstream tests, one line `N passed, N failed`) and then
+`signoff run signoff/okemod.toml`, and prints `signoff/pending`.
+
+`signoff` is a tool this project needs: it judges the benches against the locked rows of the
+specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`, with its reason and best figure.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit per block, and the top level okemod |
+| benches | ngspice decks, one per bench, and Tcl scripts that read their waveforms |
+| lib | the Hann-windowed DFT and the bitstream reader, in Tcl |
+| tests | unit tests of lib, with their inputs in tests/cases |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review table and design notes |
+| scripts | plotting |
