@@ -66,3 +66,68 @@ against the 0.03 uA needed, and the mirror and bleeder ratios mixed widths and l
 apart in weak inversion when cold. Equal finger geometry within each mirror (bleeders 5:2, mirror 6:3:2 at
 2 um length, a 4-finger replica) holds the output common mode within 31 mV of 1.5 V at every corner and
 temperature. The gain is now 60 dB and the supply current rises by 0.43 uA.
+
+Bias start-up chain
+-------------------
+
+The first start-up pull-up was a chain of four 0.3 by 150 um PMOS with their gates at ground. At
+power-up the inner chain nodes have no other path and were driven to -10 V by channel charge in the
+whole-modulator transient. One 0.3 by 40 um pull-up with its gate on vcasc now pulls hard while the core
+is off and carries 30 to 300 nA once it runs (startup, tt: settle_us 9.81 at -40 C, 9.86 at 85 C).
+
+Cascode gate window
+-------------------
+
+Two stacked NMOS diodes put vcasc near 2.0 V, above the 1.6 to 1.8 V window that keeps the up-shifter lv
+drains below 1.5 V. A PMOS diode in its own well over an NMOS diode cancels most of the threshold drift
+and holds vcasc between 1.62 and 1.78 V. The 16 cascode gates of the eight up-shifters kicked vcasc by
+about 10 mV per clock edge, so vcasc now has 0.5 pF of decoupling.
+
+Trim source nodes at power-up
+-----------------------------
+
+While iref first falls at power-up, the 60 um long current sources of the trimdac draw their channel
+charge from the small source nodes of the steering switches, which swung to -2.3 V in the whole-modulator
+transient. A minimum NMOS with its gate at ground clamps each node above about -0.4 V and stays off in
+operation.
+
+Trim polarity
+-------------
+
+A higher code must raise the ones density. The steering pairs and the always-on unit of the trimdac were
+swapped, so that a higher code now steers more current into the mirn side of ota1. The signed change on
+the whole modulator is judged by trim_sign, which cannot run yet (see below), so the polarity on
+transistors is still open.
+
+Whole-modulator transient
+-------------------------
+
+Every whole-modulator bench (sine, offset, dc, power, trim_sign) stops with 'Timestep too small ...
+trouble with node vrefp' during the supply ramp or within a few cycles, near a clock edge. The node
+name is misleading: with `set ngdebug`, ngspice reports every node as NaN, and the trouble node is left
+over from an earlier check. The PSP 103.6 model of the kit is compiled without Newton voltage limiting
+(no `$limit`), so on a step across a fast logic transition the Newton iterates overshoot to tens of volts.
+ngspice retries the step from the diverged iterate, the retries reach about 1e6 V, PSP returns NaN and
+the step collapses. About ten such events occur per clock cycle (comparator latch, clockgen drivers,
+switch drivers, the clock up-shifter), and any one of them can be fatal, so the failure time moves
+chaotically with any change. Tighter tolerances, trap or gear, KLU, gmin, rshunt, cshunt, chgtol, more
+iterations, slower clock edges and pin loads moved the failure but did not remove it. Pin loads and
+reference decoupling were kept on design grounds: the clock pin had only a few fF of lv gate on a 50 Ohm
+source, and the reference pins now carry 10 pF each against the sampling kicks.
+
+A build of the kit's own PSP 103.6 source with `$limit(..., "limitlog", 1.0)` on its internal voltages
+ran 41 cycles at tt with no failure, and its bits and first-integrator values matched a reltol 1e-4
+reference. That build is not used by any bench yet, because it would replace the kit's model in every
+sign-off run. It is the open item for the next step, together with the cost below.
+
+Cost per clock cycle
+--------------------
+
+Measured on one core at tt on the whole modulator with the limited PSP build, cshunt 1e-15: gear at
+reltol 1e-3 takes about 2200 Newton iterations and 5.4 s per cycle, gear with trtol 14 and KLU about 4 s,
+trap with KLU about 3.4 s. Loading the 530 PSP devices is 87% of the time, at about 2.4 ms per
+iteration, and the clocked events alone need about 200 timepoints per cycle. The 0.3 s per cycle of the
+plan would need about 120 iterations per cycle and is out of reach with these models. At 4 s per cycle
+the 4160-cycle sine takes about 4.6 hours and the 15 dc runs of 545 cycles about 9 CPU-hours, so the
+whole-modulator rows cannot run at their specified lengths inside the 120-minute CI on 8 cores. The sine
+length and the split between transistor and model runs must be settled before these rows can be met.

@@ -64,7 +64,8 @@ findings 8 and 9.
      - medium
      - Short offset record with the x1 correction, all trim codes in one run, the sine started first and its
        length fixed after the cost per cycle was measured.
-     - CI wall time and the measured cost per cycle, recorded in the design notes
+     - CI wall time and the measured cost per cycle, recorded in the design notes. The cost is about
+       4 s per cycle, so the case holds and is still open.
    * - 8
      - The trim polarity from code to bitstream was never defined. The trim rows use magnitudes and the
        whole-modulator offset runs at code 32 only, so a crossed mirp and mirn passes every row and a part

@@ -22,7 +22,31 @@ offset that a trim-search state machine sets on the tester.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the transistor-level schematic (no layout yet), at the tt corner, from
+`signoff sim signoff/okemod.toml BENCH --corner tt`. Amplifier and bias rows run at -40 C and 85 C, and
+the worse value is given. Rows under mismatch give the worst of their samples.
+
+| Row | Bench | Limit | tt |
+|---|---|---|---|
+| ota1_dc_gain | ota1_ac | at least 60 dB | 70.5 dB |
+| ota1_unity_gain | ota1_ac | at least 3 MHz | 4.70 MHz |
+| ota1_phase_margin | ota1_ac | at least 55 deg | 75.2 deg |
+| ota1_cm_phase_margin | ota1_ac | at least 45 deg | 94.9 deg |
+| ota1_psrr_1k | ota1_psrr, 20 samples | at least 55 dB | 75.2 dB |
+| ota1_psrr_100k (stretch) | ota1_psrr, 20 samples | at least 40 dB | 70.5 dB |
+| ota2_phase_margin | ota2_ac | at least 55 deg | 79.9 deg |
+| ota2_cm_phase_margin | ota2_ac | at least 45 deg | 98.7 deg |
+| trimref_phase_margin | trimref_ac | at least 55 deg | 77.1 deg |
+| bias_startup | startup | at most 50 us | 9.86 us |
+| trim_range | trim, 20 samples | at least 12 mV | 13.05 mV |
+| trim_step | trim, 20 samples | at most 0.5 mV | 0.476 mV |
+| sine_sndr | sine | at least 65 dB | not measured, see below |
+| offset_sigma, dc_transfer, total_power | offset, dc, power | | not measured, see below |
+
+The whole-modulator benches stop with 'timestep too small' within the first cycles, because the kit's
+PSP model has no Newton voltage limiting. The cause, the cost per clock cycle and the way forward are in
+the design notes. These rows, the model, the trim-search logic, the first-integrator layout, the datasheet
+and the planted faults are listed in `signoff/pending`.
 
 ## Set-up
 
