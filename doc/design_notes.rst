@@ -94,10 +94,31 @@ operation.
 Trim polarity
 -------------
 
-A higher code must raise the ones density. The steering pairs and the always-on unit of the trimdac were
-swapped, so that a higher code now steers more current into the mirn side of ota1. The signed change on
-the whole modulator is judged by trim_sign, which cannot run yet (see below), so the polarity on
-transistors is still open.
+A higher code must raise the ones density. The trim bench takes the offset as half of outp minus outn of
+ota1 in a unity inverting loop, which is the voltage ota1 adds to vinp minus vinn, so a positive step
+means more ones. The first trimdac gave -0.43 mV per step, so a higher code lowered the ones density. One
+whole-modulator run at code 16 with that trimdac (gear integration, before the transient problem below
+was understood) read +7.02 mV against +6.87 mV predicted by the trim bench, which confirms the sign
+convention of the bench. The steering pairs and the always-on unit were swapped, and all 63 steps are now
+positive (trim, tt). trim_sign, which judges the signed change on the whole modulator, cannot run yet.
+
+Start-up node coupling
+----------------------
+
+The bias start-up node coupled to -0.2 V when the core switched on. A 5 fF wire-load estimate on it
+limits the dip to -0.05 to -0.08 V with a 10 us ramp.
+
+Trim bench
+----------
+
+The first trim deck solved each of the 64 codes from scratch, fell back to gmin stepping and transient
+operating points, took 445 s at tt and returned wrong values for codes 0 to 22 and none for codes 40 to
+47. Left open, the output common mode of ota1 in the bench has a second solution near 0.26 V that the
+fallbacks can land on. The deck now sets the three MSBs once per group of eight codes and sweeps the LSBs
+in Gray order as a DC sweep, closing the new switch before opening the old one, with a starting guess,
+reltol 1e-5 and a small common-mode servo built from kit devices. One run takes 3 to 9 s. The up-shifters
+are left out of this bench, because their latches stop a DC sweep and their outputs sit at the rails at
+DC; the code lines come in through 1 kOhm at vdda levels.
 
 Whole-modulator transient
 -------------------------
@@ -131,3 +152,7 @@ plan would need about 120 iterations per cycle and is out of reach with these mo
 the 4160-cycle sine takes about 4.6 hours and the 15 dc runs of 545 cycles about 9 CPU-hours, so the
 whole-modulator rows cannot run at their specified lengths inside the 120-minute CI on 8 cores. The sine
 length and the split between transistor and model runs must be settled before these rows can be met.
+
+The whole of CI (`.ci/run` on a fresh clone, unit tests and `signoff run signoff/okemod.toml`) took
+4 min 46 s of wall time on 8 cores, 31 CPU-minutes, while every whole-modulator run still stopped within
+its first microseconds.
