@@ -73,7 +73,8 @@ findings 8 and 9.
      - high
      - A higher code raises the ones density. The whole modulator runs at codes 16 and 48 and the signed
        change must lie within 32 steps of 0.387 to 0.5 mV.
-     - trim_sign
+     - trim (every step signed, all positive) and trim_sign on the whole modulator, which cannot run yet
+       and is listed in signoff/pending
    * - 9
      - ota1 and int1sc drawn as two cells leave the virtual-ground, output and CMFB wires between them
        unchecked. A 1 fF imbalance from a clock line onto the virtual-ground pair is a 3.3 mV offset.
