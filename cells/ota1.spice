@@ -7,9 +7,9 @@ xmtail tail ibias vdda vdda sg13_hv_pmos w=14u l=4u ng=7
 xm1 mirp inp tail tail sg13_hv_pmos w=32u l=1.25u ng=4
 xm2 mirn inn tail tail sg13_hv_pmos w=32u l=1.25u ng=4
 
-* bleeders take 75% of each pair current
+* bleeders take about 70% of each pair current
 xmbref nbl ibias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
-* bleeder to reference width ratio 21/8
+* bleeder to reference width ratio 2.46
 xmbdio nbl nbl vss vss sg13_hv_nmos w=1.2u l=8u ng=1
 xmblp mirp nbl vss vss sg13_hv_nmos w=2.95u l=8u ng=1
 xmbln mirn nbl vss vss sg13_hv_nmos w=2.95u l=8u ng=1
