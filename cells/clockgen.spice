@@ -23,7 +23,7 @@ xs1n s1 g1 vss vss sg13_hv_nmos w=0.5u l=5.5u
 xs1p s1 g1 vdda vdda sg13_hv_pmos w=1u l=5.5u
 xcs1 s1 vss cap_cmim w=5u l=5u
 
-* phase 1 late delay, sets the lead of p1e
+* phase 1 falling-edge delay, p1 falls this long after p1e
 xh1n h1 s1 vss vss sg13_hv_nmos w=0.5u l=3u
 xh1p h1 s1 vdda vdda sg13_hv_pmos w=1u l=3u
 xch1 h1 vss cap_cmim w=5u l=5u
@@ -41,7 +41,7 @@ xp1ep p1e e1b vdda vdda sg13_hv_pmos w=2u l=0.45u
 xp1ebn p1eb e1a vss vss sg13_hv_nmos w=1u l=0.45u
 xp1ebp p1eb e1a vdda vdda sg13_hv_pmos w=2u l=0.45u
 
-* p1 rises with p1e and falls after the late delay
+* p1 rises with p1e and falls after the falling-edge delay
 xu1n1 u1 s1 nu1 vss sg13_hv_nmos w=1u l=0.45u
 xu1n2 nu1 sd1 vss vss sg13_hv_nmos w=1u l=0.45u
 xu1p1 u1 s1 vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -71,7 +71,7 @@ xs2n s2 g2 vss vss sg13_hv_nmos w=0.5u l=5.5u
 xs2p s2 g2 vdda vdda sg13_hv_pmos w=1u l=5.5u
 xcs2 s2 vss cap_cmim w=5u l=5u
 
-* phase 2 late delay
+* phase 2 falling-edge delay
 xh2n h2 s2 vss vss sg13_hv_nmos w=0.5u l=3u
 xh2p h2 s2 vdda vdda sg13_hv_pmos w=1u l=3u
 xch2 h2 vss cap_cmim w=5u l=5u
@@ -89,7 +89,7 @@ xp2ep p2e e2b vdda vdda sg13_hv_pmos w=2u l=0.45u
 xp2ebn p2eb e2a vss vss sg13_hv_nmos w=1u l=0.45u
 xp2ebp p2eb e2a vdda vdda sg13_hv_pmos w=2u l=0.45u
 
-* p2 from the early and late edges
+* p2 rises with p2e and falls after the falling-edge delay
 xu2n1 u2 s2 nu2 vss sg13_hv_nmos w=1u l=0.45u
 xu2n2 nu2 sd2 vss vss sg13_hv_nmos w=1u l=0.45u
 xu2p1 u2 s2 vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -33,7 +33,7 @@ xadd up un x1p x1n x2p x2n vcm p1 p1b p2 p2b yp yn vdda vss adder
 xcmp yp yn cmpclk dp dn vdda vss comparator
 xdown dp dn bs vddd vss downshift
 
-* pin and wire loads, estimated until drawn
+* estimated pin and wire loads of the undrawn top level
 * the clock pin also keeps its edge from meeting only a few ff of lv gate
 cwclk clk vss 50f
 cwcal cal vss 20f

@@ -97,8 +97,8 @@ Trim polarity
 A higher code must raise the ones density. The trim bench takes the offset as half of outp minus outn of
 ota1 in a unity inverting loop, which is the voltage ota1 adds to vinp minus vinn, so a positive step
 means more ones. The first trimdac gave -0.43 mV per step, so a higher code lowered the ones density. One
-whole-modulator run at code 16 with that trimdac (gear integration, before the transient problem below
-was understood) read +7.02 mV against +6.87 mV predicted by the trim bench, which confirms the sign
+whole-modulator run at code 16 with that trimdac, with gear integration,
+read +7.02 mV against +6.87 mV predicted by the trim bench, which confirms the sign
 convention of the bench. The steering pairs and the always-on unit were swapped, and all 63 steps are now
 positive (trim, tt). trim_sign, which judges the signed change on the whole modulator, cannot run yet.
 
@@ -139,7 +139,7 @@ source, and the reference pins now carry 10 pF each against the sampling kicks.
 A build of the kit's own PSP 103.6 source with `$limit(..., "limitlog", 1.0)` on its internal voltages
 ran 41 cycles at tt with no failure, and its bits and first-integrator values matched a reltol 1e-4
 reference. That build is not used by any bench yet, because it would replace the kit's model in every
-sign-off run. It is the open item for the next step, together with the cost below.
+sign-off run. Whether to use it stays open, together with the cost below.
 
 Cost per clock cycle
 --------------------
