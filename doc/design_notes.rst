@@ -153,6 +153,20 @@ the 4160-cycle sine takes about 4.6 hours and the 15 dc runs of 545 cycles about
 whole-modulator rows cannot run at their specified lengths inside the 120-minute CI on 8 cores. The sine
 length and the split between transistor and model runs must be settled before these rows can be met.
 
-The whole of CI (`.ci/run` on a fresh clone, unit tests and `signoff run signoff/okemod.toml`) took
-4 min 46 s of wall time on 8 cores, 31 CPU-minutes, while every whole-modulator run still stopped within
-its first microseconds.
+Sign-off status
+---------------
+
+The whole of CI (`.ci/run` on a fresh clone: unit tests, then `signoff run signoff/okemod.toml`) took
+4 min 44 s of wall time on 8 cores and 36 CPU-minutes, and ended SIGNOFF OPEN with 25 of 40 items passed.
+Every whole-modulator run still stopped in its supply ramp.
+
+Met at tt, slow_cold and fast_hot on the schematic (worst value at tt, -40 and 85 C where the row asks):
+ota1_dc_gain 70.5 dB, ota1_unity_gain 4.70 MHz, ota1_phase_margin 75.2 deg, ota1_cm_phase_margin
+94.9 deg, ota1_psrr_1k 75.2 dB (20 samples), ota1_psrr_100k 70.5 dB (stretch), ota2_phase_margin 79.9 deg,
+ota2_cm_phase_margin 98.7 deg, trimref_phase_margin 77.1 deg, bias_startup 9.86 us, trim_range 13.05 mV
+and trim_step 0.476 mV (20 samples), and the project's rows for the shifters, comparator and clock
+generator.
+
+Unmet, with no figure: sine_sndr, total_power and trim_sign stop at 1.48 us, the 60 offset runs between
+1.08 and 4.57 us and the 15 dc runs between 1.48 and 2.50 us of the 10 us supply ramp, before the first
+clock cycle. The model rows, the trim-search rows and the flow rows have no bench yet.
