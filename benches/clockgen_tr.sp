@@ -82,6 +82,9 @@ meas tran t1rm when v(p1e)=mid td=4u rise=1 > /dev/null
 let strobe_delay_ns = 1e9*(tcr - t1em)
 let strobe_end_margin_ns = 1e9*(t1rm - tcf)
 
+* decision held until p2 has switched off
+let strobe_hold_ns = 1e9*(tcf - t2f)
+
 * edges of the loaded phases
 meas tran tr10 when v(p1)=lo td=4u rise=1 > /dev/null
 meas tran tr90 when v(p1)=hi td=4u rise=1 > /dev/null
@@ -100,6 +103,7 @@ echo "lead_min_ns = $&lead_min_ns"
 echo "lead_max_ns = $&lead_max_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "strobe_end_margin_ns = $&strobe_end_margin_ns"
+echo "strobe_hold_ns = $&strobe_hold_ns"
 echo "edge_ns = $&edge_ns"
 echo "supply_ua = $&supply_ua"
 .endc

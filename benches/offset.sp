@@ -1,11 +1,12 @@
 okemod offset: input-referred offset at cal = 1, incremental estimate
 .include cells/okemod.spice
 
-.param tclk=3.90625u settle=32 count=64 c1=0.333333
+.param tclk=3.90625u settle=16 count=32 c1=0.333333
 .csparam tclk={tclk}
 .csparam settle={settle}
 .csparam count={count}
 .csparam c1={c1}
+.csparam vddalevel={vdd}
 .csparam vdddlevel={vddd}
 
 * supplies, references and inputs ramp up from zero together
@@ -36,17 +37,26 @@ vt0 trim0 0 0
 xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda vddd 0 okemod
 cbs bs 0 20f
 
-.save v(bs) v(xdut.x1p) v(xdut.x1n)
+* gear, because trap lets a held x1 drift by millivolts
+.option method=gear klu
+.save v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set num_threads=1
-let tstep = tclk/8
+let tstep = tclk/16
 let tstop = (settle + count + 1) * tclk
 tran $&tstep $&tstop uic
-linearize v(bs) v(xdut.x1p) v(xdut.x1n)
-wrdata wave.txt v(bs) v(xdut.x1p) v(xdut.x1n)
-let offset = 3*tclk/8
+linearize v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata wave.txt v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+* sampling points within a cycle, on the linearized grid
+let offset = 6*tstep
+let strobe = 7*tstep
+let p2_end = 15*tstep
 echo "period $&tclk" > facts.txt
 echo "offset $&offset" >> facts.txt
+echo "strobe $&strobe" >> facts.txt
+echo "p2_end $&p2_end" >> facts.txt
+echo "vdda $&vddalevel" >> facts.txt
 echo "vddd $&vdddlevel" >> facts.txt
 echo "settle $&settle" >> facts.txt
 echo "count $&count" >> facts.txt

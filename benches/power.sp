@@ -1,7 +1,7 @@
 okemod power: average power from both supplies in normal conversion
 .include cells/okemod.spice
 
-.param tclk=3.90625u settle=32 count=64
+.param tclk=3.90625u settle=16 count=32
 .csparam tclk={tclk}
 .csparam settle={settle}
 .csparam count={count}
@@ -36,16 +36,34 @@ vt0 trim0 0 0
 xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda vddd 0 okemod
 cbs bs 0 20f
 
-.save i(vdda) i(vddd)
+* gear, because trap lets a held x1 drift by millivolts
+.option method=gear klu
+.save i(vdda) i(vddd) v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set num_threads=1
-let tstep = tclk/8
-let tstop = (settle + count) * tclk
+let tstep = tclk/16
+let tstop = (settle + count + 1) * tclk
 let tfrom = settle * tclk
+let tto = (settle + count) * tclk
 tran $&tstep $&tstop uic
-meas tran ianalog avg i(vdda) from=$&tfrom to=$&tstop
-meas tran idigital avg i(vddd) from=$&tfrom to=$&tstop
+meas tran ianalog avg i(vdda) from=$&tfrom to=$&tto
+meas tran idigital avg i(vddd) from=$&tfrom to=$&tto
 let total_uw = -1e6 * (ianalog * vddalevel + idigital * vdddlevel)
 print total_uw
+linearize v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata wave.txt v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+* sampling points within a cycle, on the linearized grid
+let offset = 6*tstep
+let strobe = 7*tstep
+let p2_end = 15*tstep
+echo "period $&tclk" > facts.txt
+echo "offset $&offset" >> facts.txt
+echo "strobe $&strobe" >> facts.txt
+echo "p2_end $&p2_end" >> facts.txt
+echo "vdda $&vddalevel" >> facts.txt
+echo "vddd $&vdddlevel" >> facts.txt
+echo "settle $&settle" >> facts.txt
+echo "count $&count" >> facts.txt
 .endc
 .end

@@ -88,7 +88,9 @@ if good > 0
   echo ib1 $&final1 ua, trim reference $&final3 ua
   echo settle_us = $&settle
 else
-  echo startup: no figure
+  * a bias that has not settled by the end of the run reads as the run length, a lower bound
+  echo startup: not settled within the 100 us run
+  echo settle_us = 100
 end
 .endc
 .end

@@ -103,11 +103,15 @@ xp2p p2 ub2 vdda vdda sg13_hv_pmos w=6u l=0.45u
 xp2bn p2b u2 vss vss sg13_hv_nmos w=3u l=0.45u
 xp2bp p2b u2 vdda vdda sg13_hv_pmos w=6u l=0.45u
 
-* comparator strobe, high from the fall of p1e until clk rises
+* comparator strobe, high from the fall of p1e until p2 has fallen
+* the decision gates the reference switches, so it must not reset while p2 is high
+* the reset waits for the phase 1 enable, three gates after p2 crosses mid-rail
+xr1n a1b a1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xr1p a1b a1 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xc0n1 c0 p1e vss vss sg13_hv_nmos w=0.5u l=0.45u
-xc0n2 c0 ck vss vss sg13_hv_nmos w=0.5u l=0.45u
+xc0n2 c0 a1b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xc0p1 c0 p1e nc0 vdda sg13_hv_pmos w=1u l=0.45u
-xc0p2 nc0 ck vdda vdda sg13_hv_pmos w=1u l=0.45u
+xc0p2 nc0 a1b vdda vdda sg13_hv_pmos w=1u l=0.45u
 xc1n c1 c0 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xc1p c1 c0 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xcmpn cmpclk c1 vss vss sg13_hv_nmos w=1u l=0.45u

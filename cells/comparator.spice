@@ -12,6 +12,12 @@ xlatn2 o2 o1 di2 vss sg13_hv_nmos w=1u l=0.45u
 xlatp1 o1 o2 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xlatp2 o2 o1 vdda vdda sg13_hv_pmos w=1u l=0.45u
 
+* regeneration load, about 100 fF per side
+* slows regeneration to a few ns, which the transient step control resolves; a 0.2 ns latch is
+* decided by the solver, not by the input, in the whole-modulator runs
+xco1 o1 vss cap_cmim w=8u l=8u
+xco2 o2 vss cap_cmim w=8u l=8u
+
 * reset to vdda while clk is low
 xrst1 o1 clk vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xrst2 o2 clk vdda vdda sg13_hv_pmos w=0.5u l=0.45u

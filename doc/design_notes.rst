@@ -123,50 +123,146 @@ DC; the code lines come in through 1 kOhm at vdda levels.
 Whole-modulator transient
 -------------------------
 
-Every whole-modulator bench (sine, offset, dc, power, trim_sign) stops with 'Timestep too small ...
+Every whole-modulator bench (sine, offset, dc, power, trim_sign) stopped with 'Timestep too small ...
 trouble with node vrefp' during the supply ramp or within a few cycles, near a clock edge. The node
 name is misleading: with `set ngdebug`, ngspice reports every node as NaN, and the trouble node is left
 over from an earlier check. The PSP 103.6 model of the kit is compiled without Newton voltage limiting
 (no `$limit`), so on a step across a fast logic transition the Newton iterates overshoot to tens of volts.
 ngspice retries the step from the diverged iterate, the retries reach about 1e6 V, PSP returns NaN and
-the step collapses. About ten such events occur per clock cycle (comparator latch, clockgen drivers,
-switch drivers, the clock up-shifter), and any one of them can be fatal, so the failure time moves
-chaotically with any change. Tighter tolerances, trap or gear, KLU, gmin, rshunt, cshunt, chgtol, more
+the step collapses. Tighter tolerances, trap or gear, KLU, gmin, rshunt, cshunt, chgtol, more
 iterations, slower clock edges and pin loads moved the failure but did not remove it. Pin loads and
 reference decoupling were kept on design grounds: the clock pin had only a few fF of lv gate on a 50 Ohm
 source, and the reference pins now carry 10 pF each against the sampling kicks.
 
-A build of the kit's own PSP 103.6 source with `$limit(..., "limitlog", 1.0)` on its internal voltages
-ran 41 cycles at tt with no failure, and its bits and first-integrator values matched a reltol 1e-4
-reference. That build is not used by any bench yet, because it would replace the kit's model in every
-sign-off run. Whether to use it stays open, together with the cost below.
+The whole-modulator benches therefore also run on a stand-in kit. `make kit` builds build/kit, a tree
+of links to the installed ihp-sg13g2 kit in which psp103.osdi and psp103_nqs.osdi are compiled by
+openvaf from the kit's own Verilog-A with the patch kit/psp103_limit.patch (limitlog limiting of 2 V per
+iteration on Vgs, Vds, Vsb and both junction voltages). `PDK_ROOT=build/kit signoff sim` runs the same
+decks on it. The official `signoff run` never reads this tree, and its whole-modulator rows stay in
+signoff/pending with reasons that start with 'tool:' (power at tt on the installed kit still stops at
+2.41 us).
+
+Limiting changes the Newton iterates, not the converged solution. startup, trim and ota1_ac at tt give
+the same figures on both builds (`signoff sim signoff/okemod.toml BENCH --corner tt`, with and without
+`PDK_ROOT=build/kit`). Each pair below is -40 C and 85 C, the same on both builds: settle_us 9.8119 and
+9.8568 us; gain 70.716 and 70.453 dB; unity gain 4.69 and 5.9713 MHz;
+phase margin 79.034 and 75.167 deg; common-mode phase margin 94.848 and 95.035 deg. Over 20 samples the
+trim range is at least 13.053 mV and the largest step 0.4755 mV on both builds; one of the 2,520 printed
+steps differs in its fifth digit.
+
+Comparator decisions in the loop
+--------------------------------
+
+The first StrongARM regenerated in about 0.2 ns. The transient step across the strobe was several
+nanoseconds, so the latch was resolved by the solver rather than by its input. A comparator test on the
+stand-in kit at tt, with the clock generator and the adder driving a comparator through twelve
+decisions of 1 to 46 mV at a 1 MHz clock, default step control and KLU, gave 11, 7 and 4 wrong decisions
+in 12 with nothing, about 15 and about 40 fF added on each regeneration node, and none with about 65, 100
+and 150 fF. An 8 by 8 um cap_cmim (about 100 fF) now loads each regeneration node. The decision for 1 mV
+takes 3.24 ns at tt, 3.28 ns at slow_cold and 3.24 ns at fast_hot (comparator_tr), well inside the
+200 ns row and ahead of the fall of p1, 9 to 10 ns after the strobe.
+
+Decision held through p2
+------------------------
+
+The comparator strobe was NOR(p1e, clk), so the comparator reset at the clk rise while p2, which falls
+about 7 ns later, still gated the reference switches. A decision that glitched during that reset moved
+the bottom plates of Cs1 between the references with their top plates on the virtual ground. The strobe
+now ends on the phase 1 enable, which falls only after p2 has fallen, so the decision holds from before
+p2 rises until after p2 and p2e have fallen. The row strobe_hold judges the end of the strobe against
+p2 at 10% of vdda: 0.70 ns at tt, 0.73 ns at slow_cold and 0.67 ns at fast_hot (clockgen_tr). The
+strobe still ends about 20 ns before the next p1e (strobe_end_margin). Every whole-modulator bench
+prints bs_errors and x1_hold_mv.
+
+Trap drift on a held state
+--------------------------
+
+A 32 + 96 cycle run of the sine deck on the stand-in kit at tt, with the default trap integration and
+KLU, made no wrong decision but moved x1 by up to 4.15 mV between the end of p2 and the next strobe,
+where it should hold. The same run on gear moved it by at most 0.095 mV. The error is unshaped and
+would hold the sine near 60 dB, so every whole-modulator deck runs on gear with KLU.
 
 Cost per clock cycle
 --------------------
 
-Measured on one core at tt on the whole modulator with the limited PSP build, cshunt 1e-15: gear at
-reltol 1e-3 takes about 2200 Newton iterations and 5.4 s per cycle, gear with trtol 14 and KLU about 4 s,
-trap with KLU about 3.4 s. Loading the 530 PSP devices is 87% of the time, at about 2.4 ms per
-iteration, and the clocked events alone need about 200 timepoints per cycle. The 0.3 s per cycle of the
-plan would need about 120 iterations per cycle and is out of reach with these models. At 4 s per cycle
-the 4160-cycle sine takes about 4.6 hours and the 15 dc runs of 545 cycles about 9 CPU-hours, so the
-whole-modulator rows cannot run at their specified lengths inside the 120-minute CI on 8 cores. The sine
-length and the split between transistor and model runs must be settled before these rows can be met.
+Measured on one core at tt on the stand-in kit with the decks as committed (gear, KLU, comparator
+regeneration load): 129 cycles after a 10 us ramp took 13 min 1 s, about 6.0 s per cycle, with three
+other simulations on the machine. The same run on trap took 8 min 10 s, 3.8 s per cycle. With all eight
+cores busy a cycle takes about 8 s: the five dc runs of 16 + 512 cycles took 70 min 52 s of wall time, and
+the 20 offset samples of 16 + 32 cycles 25 min 1 s. The target of 3 s per cycle is not met. The trim path (trimdac, the six trim up-shifters and trimref) holds a third
+of the devices and never switches, and the clock generator another 14%, so they are the levers for the
+next step.
+
+Stand-in runs at tt
+-------------------
+
+Each whole-modulator bench was run once at tt on the stand-in kit, with the circuit and decks of this
+commit, by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner tt`. No run made a wrong
+decision or a bitstream error, and no held x1 moved by more than 0.13 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - x1 hold, largest
+     - x1 and x2, largest
+   * - power
+     - 69.5 uW
+     - 0.078 mV
+     - 0.65 V, 0.27 V
+   * - trim_sign
+     - 14.03 mV from code 16 to 48
+     - 0.096 mV
+     - 0.80 V, 0.39 V
+   * - dc, five inputs
+     - density error 0.078, 0.039, 0.195, 0.156 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.089 mV
+     - 0.78 V, 0.57 V
+   * - offset, 20 samples
+     - sigma 1.93 mV, samples from -4.80 to 2.52 mV
+     - 0.122 mV
+     - 0.82 V, 0.41 V
+   * - sine
+     - SINE_NOTES
+
+Runs at the other corners on the stand-in kit, made so far:
+
+- offset at fast_hot, 20 samples: sigma 1.90 mV, decision_errors 0, bs_errors 0, x1 hold at most
+  0.063 mV.
+- offset at slow_cold, 20 samples: sigma 21.6 mV, missed, from one wrong bit at the bitstream pin
+  (next section); decision_errors 0, x1 hold at most 0.341 mV.
+- dc at fast_hot, 0.45 V input only (`--at vin=0.45`): density error 0.234%, decision_errors 0,
+  bs_errors 0, x1 0.80 V, x2 0.51 V, x1 hold 0.039 mV.
+- dc at slow_cold, 0.45 V input only: did not finish within its 90 minutes while all eight cores were
+  shared, so it gave no figure.
+
+- trim_sign at fast_hot: 14.08 mV from code 16 to 48; at slow_cold 14.11 mV. Both runs made no
+  decision or bitstream error, and x1 held within 0.057 and 0.287 mV.
+- power at fast_hot: 101.8 uW; at slow_cold 45.2 uW. No decision or bitstream error, x1 held within
+  0.033 and 0.263 mV.
+
+The other dc inputs at slow_cold and fast_hot were not run.
+
+Bitstream latch at slow_cold
+----------------------------
+
+The offset bench at slow_cold on the stand-in kit (`PDK_ROOT=build/kit signoff sim
+signoff/okemod.toml offset --corner slow_cold`) read sample 8 as 95.7 mV, one bit of the 32 counted,
+and printed bs_errors = 1, so offset_sigma came out at 21.6 mV. The decisions that the loop applied were
+all correct. In cycle 43 the comparator decided 0 on -114 mV and held it through p2. About 19 ns after
+the strobe ended, with both set and reset inputs of the NOR latch low and every node of the comparator
+flat, dp and dn exchanged states within one 0.75 ns time step, so bs read 1 for that cycle. Nothing in
+the circuit drives that transition, so it is taken as the solver stepping across to the latch's other
+stable state, as the fast StrongARM did before it was loaded. The latch nodes carry only a few fF. The
+fix, and the offset, dc and trim_sign runs at slow_cold and fast_hot that judge it, belong to the
+closing of the corners and are not made yet.
 
 Sign-off status
 ---------------
 
-The whole of CI (`.ci/run` on a fresh clone: unit tests, then `signoff run signoff/okemod.toml`) took
-4 min 44 s of wall time on 8 cores and 36 CPU-minutes, and ended SIGNOFF OPEN with 25 of 40 items passed.
-Every whole-modulator run still stopped in its supply ramp.
-
-Met at tt, slow_cold and fast_hot on the schematic (worst value at tt, -40 and 85 C where the row asks):
-ota1_dc_gain 70.5 dB, ota1_unity_gain 4.70 MHz, ota1_phase_margin 75.2 deg, ota1_cm_phase_margin
-94.9 deg, ota1_psrr_1k 75.2 dB (20 samples), ota1_psrr_100k 70.5 dB (stretch), ota2_phase_margin 79.9 deg,
-ota2_cm_phase_margin 98.7 deg, trimref_phase_margin 77.1 deg, bias_startup 9.86 us, trim_range 13.05 mV
-and trim_step 0.476 mV (20 samples), and the project's rows for the shifters, comparator and clock
-generator.
-
-Unmet, with no figure: sine_sndr, total_power and trim_sign stop at 1.48 us, the 60 offset runs between
-1.08 and 4.57 us and the 15 dc runs between 1.48 and 2.50 us of the 10 us supply ramp, before the first
-clock cycle. The model rows, the trim-search rows and the flow rows have no bench yet.
+The official run (`signoff run signoff/okemod.toml` on the kit as installed, 7 min 34 s of wall time while
+one stand-in simulation shared the eight cores) ends SIGNOFF OPEN with 26 of 58 spec items passed. Every
+block row is met at tt, slow_cold and fast_hot, and the planted start-up fault is caught. Every
+whole-modulator run stops with 'timestep too small' in its supply ramp (power at 2.41 us), so those rows
+are listed in signoff/pending with the stand-in figures above.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design started. Each finding below was worked as a concrete case by hand, and
 the plan carries its fix. The last column names the run that covers it. A later review of the plan added
-findings 8 and 9.
+findings 8 and 9, and the review after the first whole circuit ran added findings 10 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ findings 8 and 9.
      - Short offset record with the x1 correction, all trim codes in one run, the sine started first and its
        length fixed after the cost per cycle was measured.
      - CI wall time and the measured cost per cycle, recorded in the design notes. The cost is about
-       4 s per cycle, so the case holds and is still open.
+       6 s per cycle on the stand-in, so the case holds, and finding 13 carries it.
    * - 8
      - The trim polarity from code to bitstream was never defined. The trim rows use magnitudes and the
        whole-modulator offset runs at code 32 only, so a crossed mirp and mirn passes every row and a part
@@ -73,12 +73,86 @@ findings 8 and 9.
      - high
      - A higher code raises the ones density. The whole modulator runs at codes 16 and 48 and the signed
        change must lie within 32 steps of 0.387 to 0.5 mV.
-     - trim (every step signed, all positive) and trim_sign on the whole modulator, which cannot run yet
-       and is listed in signoff/pending
+     - trim (every step signed, all positive), and trim_sign on the whole modulator on the stand-in kit
+       (14.03 mV at tt)
    * - 9
      - ota1 and int1sc drawn as two cells leave the virtual-ground, output and CMFB wires between them
        unchecked. A 1 fF imbalance from a clock line onto the virtual-ground pair is a 3.3 mV offset.
      - high
-     - A parent cell places and wires ota1 and int1sc, and DRC, LVS and extraction run on it. Its extracted
-       netlist replaces both schematics in the whole-modulator benches.
-     - not built yet, listed in signoff/pending
+     - Superseded by findings 14 and 19: two leaf cells that abut in a parent int1, the parent checked on its
+       own.
+     - not drawn yet, listed in signoff/pending
+   * - 10
+     - No whole-modulator transient converges with the kit's compiled PSP, which has no Newton limiting.
+       Every run stops with 'timestep too small' in the supply ramp or within the first cycles.
+     - high
+     - The whole-modulator benches also run on a stand-in kit, equal to the installed kit except for PSP
+       built from the kit's own Verilog-A with limitlog limiting (`make kit`). The official run keeps these
+       rows pending with reasons that start with 'tool:'.
+     - power, trim_sign, dc, offset and sine on the stand-in (`make sine` for the sine), and startup, trim and
+       ota1_ac with equal figures on both builds (design notes)
+   * - 11
+     - A StrongARM that regenerates in 0.2 ns is decided by the solver's step, not by its input, so one
+       decision in six was wrong and the loop ran a large limit cycle.
+     - high
+     - About 100 fF of cap_cmim on each regeneration node slows the decision to 3.3 ns, which the default
+       step control resolves. Every whole-modulator bench prints decision_errors, x1_peak_v and x2_peak_v.
+     - the loop-health rows of every whole-modulator bench (decision_errors at most 0), and the
+       x1 and x2 rows of dc
+   * - 12
+     - The ones density of a loop in a large limit cycle lands within about 1% of ideal, so dc_transfer
+       and model_agreement alone pass a broken modulator.
+     - medium
+     - The decision and state-swing rows of finding 11, and the transistor sine as the main job.
+     - dc_x1_peak, dc_x2_peak and *_decision_errors, and sine_sndr on the stand-in
+   * - 13
+     - At 3.4 to 6.9 s per cycle the plan's records take hours, far beyond CI.
+     - high
+     - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
+       the model, and a target of 3 s per cycle from fewer devices in the static trim path and the clock
+       generator.
+     - seconds per cycle and CI time in the design notes. At about 6 s per cycle on gear the target is not
+       met yet.
+   * - 14
+     - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
+       schematic.
+     - medium
+     - ota1 and int1sc are leaf cells that abut. The models configuration lists the leaves.
+     - not drawn yet, listed in signoff/pending
+   * - 15
+     - With every whole-modulator row pending in the official run, only the stand-in can fail CI, and a
+       subset without the sine misses a reference loading that pulls the SNDR below 65 dB.
+     - high
+     - A CI subset of stand-in runs that judges every whole-modulator row at one point, and the sine run
+       before every landing that changes a circuit or a deck, recorded with its figures.
+     - the sine and the stand-in runs at tt recorded in the design notes. The CI subset is not built yet.
+   * - 16
+     - With the tone at bin 5 of 2,048 cycles, HD2 and HD3 fall outside the band, so the sine cannot see
+       distortion.
+     - high
+     - Tone at bin 2, record mean removed, Hann over bins 1 to 8, so HD2 (bin 4) and HD3 (bin 6) are in band.
+     - sine, and the unit tests dft_hd2_bin4, dft_hd3_bin6 and dft_mean_removed
+   * - 17
+     - Trap drifts 1 to 4 mV on a held x1, which the x1-corrected offset reads as several millivolts.
+     - medium
+     - Every whole-modulator deck runs on gear.
+     - *_x1_hold rows of every whole-modulator bench (trap 4.15 mV, gear 0.10 mV in the same 96-cycle run)
+   * - 18
+     - A decision window of 1 mV fails a working loop on the comparator's own offset and on the adder's
+       switch kick.
+     - medium
+     - decision_errors counts only adder outputs beyond 150 mV just before the strobe.
+     - unit test decision_errors, and the loop-health rows
+   * - 19
+     - The leaf cells can pass DRC and LVS alone with crossed pins or a spacing fault across the abutment.
+     - medium
+     - An analog configuration lists the placed parent int1 alone, and Magic's DRC runs on int1 too.
+     - not drawn yet, listed in signoff/pending
+   * - 20
+     - The comparator reset at the clk rise while p2 still gated the reference switches, so a glitch of the
+       decision dumped up to a full reference step into integrator 1 (39.1 dB SNDR).
+     - high
+     - The strobe ends only after p2 has fallen (reset on the phase 1 enable), so the decision holds from
+       before p2 rises until after p2 and p2e fall. Every whole-modulator bench prints bs_errors and
+       x1_hold_mv.
+     - strobe_hold in clockgen_tr (0.70 ns at tt), and the *_bs_errors and *_x1_hold rows

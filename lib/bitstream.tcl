@@ -142,22 +142,120 @@ proc ::bitstream::read_facts {path names} {
     return $facts
 }
 
-# bits and differential x1 of cycles first..first+count, sampled late in p1
+# per-cycle samples of a whole-modulator record
 #
-# The deck's grid holds a point a quarter period before each falling clk edge.
-# There bs still carries the previous cycle's decision and x1 has settled.
-proc ::bitstream::record {rows facts first count} {
+# Cycle n starts at the rise of clk, n periods into the run. The deck's grid holds a point
+# at each offset within a cycle: offset (late in p1, where bs still carries the previous
+# cycle's decision and both states hold), strobe (the adder output just before the
+# comparator strobes) and p2_end (the decision that gates the references, and x1 after
+# integration). The columns are time and value pairs of bs, dp, yp, yn, x1p, x1n, x2p, x2n.
+proc ::bitstream::cycles {rows facts first count} {
     set period [dict get $facts period]
-    set offset [dict get $facts offset]
-    set tolerance [expr {$period / 16.0}]
-    set times [::bitstream::cycle_times $period [expr {$first + 1}] $count $offset]
-    set levels [::bitstream::at_times $rows 0 1 $times $tolerance]
-    set bits [::bitstream::decisions $levels [dict get $facts vddd]]
-    set ends [::bitstream::cycle_times $period $first 2 $offset]
-    lset ends 1 [expr {($first + $count) * $period + $offset}]
-    set x1 {}
-    foreach p [::bitstream::at_times $rows 2 3 $ends $tolerance] n [::bitstream::at_times $rows 4 5 $ends $tolerance] {
-        lappend x1 [expr {$p - $n}]
+    set tolerance [expr {$period / 64.0}]
+    set in_p1 [::bitstream::cycle_times $period $first $count [dict get $facts offset]]
+    set next_p1 [::bitstream::cycle_times $period [expr {$first + 1}] $count [dict get $facts offset]]
+    set strobe [::bitstream::cycle_times $period $first $count [dict get $facts strobe]]
+    set next_strobe [::bitstream::cycle_times $period [expr {$first + 1}] $count [dict get $facts strobe]]
+    set p2_end [::bitstream::cycle_times $period $first $count [dict get $facts p2_end]]
+    set ends [list [lindex $in_p1 0] [expr {[lindex $in_p1 end] + $period}]]
+
+    set sample [list apply {{rows tolerance times column} {
+        ::bitstream::at_times $rows [expr {$column - 1}] $column $times $tolerance
+    }} $rows $tolerance]
+    set difference [list apply {{sample times plus minus} {
+        set values {}
+        foreach p [{*}$sample $times $plus] n [{*}$sample $times $minus] {
+            lappend values [expr {$p - $n}]
+        }
+        return $values
+    }} $sample]
+
+    dict set record bits [::bitstream::decisions [{*}$sample $next_p1 1] [dict get $facts vddd]]
+    dict set record decisions [::bitstream::decisions [{*}$sample $p2_end 3] [dict get $facts vdda]]
+    dict set record adder [{*}$difference $strobe 5 7]
+    dict set record x1_ends [{*}$difference $ends 9 11]
+    dict set record x1 [{*}$difference $in_p1 9 11]
+    dict set record x2 [{*}$difference $in_p1 13 15]
+    dict set record x1_p2_end [{*}$difference $p2_end 9 11]
+    dict set record x1_next_strobe [{*}$difference $next_strobe 9 11]
+    return $record
+}
+
+# two lists that are compared item by item must be equally long and not empty
+proc ::bitstream::paired {first second first_name second_name} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "bitstream: [llength $first] $first_name against [llength $second] $second_name"
     }
-    return [list $bits $x1]
+}
+
+# cycles whose decision disagrees with the sign of an adder output beyond threshold
+proc ::bitstream::decision_errors {adder decisions threshold} {
+    ::bitstream::paired $adder $decisions "adder samples" decisions
+    set errors 0
+    foreach y $adder bit $decisions {
+        if {abs($y) > $threshold && ($y > 0) != ($bit == 1)} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# positions where two bit sequences differ
+proc ::bitstream::bit_errors {first second} {
+    ::bitstream::paired $first $second bits bits
+    set errors 0
+    foreach a $first b $second {
+        if {$a != $b} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# largest magnitude of a change from one sample to its partner
+proc ::bitstream::largest_change {before after} {
+    ::bitstream::paired $before $after samples samples
+    set largest 0.0
+    foreach a $before b $after {
+        set largest [expr {max($largest, abs($b - $a))}]
+    }
+    return $largest
+}
+
+proc ::bitstream::peak {values} {
+    if {[llength $values] == 0} {
+        error "bitstream: no values for a peak"
+    }
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# loop health of a record, as figure and value pairs
+#
+# A loop that runs a large limit cycle still lands near the ideal ones density, so these
+# show what the density cannot: wrong decisions, a bitstream that differs from what the
+# loop applied, a state that moves while it should hold, and the state swings.
+proc ::bitstream::loop_figures {record} {
+    set adder_threshold 0.150
+    return [list \
+        decision_errors [::bitstream::decision_errors [dict get $record adder] [dict get $record decisions] $adder_threshold] \
+        bs_errors [::bitstream::bit_errors [dict get $record bits] [dict get $record decisions]] \
+        x1_hold_mv [format %.3f [expr {1000.0 * [::bitstream::largest_change [dict get $record x1_p2_end] [dict get $record x1_next_strobe]]}]] \
+        x1_peak_v [format %.4f [::bitstream::peak [dict get $record x1]]] \
+        x2_peak_v [format %.4f [::bitstream::peak [dict get $record x2]]]]
+}
+
+# the worse of two runs' loop figures, figure by figure (every one is judged by a maximum)
+proc ::bitstream::worse_figures {first second} {
+    set worse {}
+    foreach {name value} $first {other_name other} $second {
+        if {$name ne $other_name} {
+            error "bitstream: figure $name set against $other_name"
+        }
+        lappend worse $name [expr {max($value, $other)}]
+    }
+    return $worse
 }

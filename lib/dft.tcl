@@ -13,6 +13,8 @@ proc ::dft::hann {count} {
 }
 
 # power |X(k)|^2 of the windowed record at each bin in first..last
+#
+# The record's mean is removed before the window, so a bitstream's DC stays out of bin 1.
 proc ::dft::bin_powers {samples first last} {
     set count [llength $samples]
     if {$count < 16} {
@@ -21,13 +23,18 @@ proc ::dft::bin_powers {samples first last} {
     if {$first < 0 || $last < $first || $last >= $count / 2} {
         error "dft: bins $first..$last lie outside 0..[expr {$count / 2 - 1}]"
     }
-    set pi [expr {acos(-1.0)}]
-    set windowed {}
-    foreach x $samples w [::dft::hann $count] {
+    set sum 0.0
+    foreach x $samples {
         if {![string is double -strict $x] || $x != $x || abs($x) > 1e300} {
             error "dft: sample '$x' is not a number"
         }
-        lappend windowed [expr {$x * $w}]
+        set sum [expr {$sum + $x}]
+    }
+    set mean [expr {$sum / $count}]
+    set pi [expr {acos(-1.0)}]
+    set windowed {}
+    foreach x $samples w [::dft::hann $count] {
+        lappend windowed [expr {($x - $mean) * $w}]
     }
     set powers {}
     for {set k $first} {$k <= $last} {incr k} {
@@ -78,11 +85,10 @@ proc ::dft::sndr {samples tone first last} {
 
 # first and last band bins of an N-point record
 #
-# The lowest bins hold the window's leakage of the bitstream's DC, so the band
-# starts at bin 2 at the earliest.
+# Bin 0 holds only the removed mean, so the band starts at bin 1 at the earliest.
 proc ::dft::band {count sample_hz low_hz high_hz} {
     set width [expr {double($sample_hz) / $count}]
-    set first [expr {max(2, int(ceil($low_hz / $width)))}]
+    set first [expr {max(1, int(ceil($low_hz / $width)))}]
     set last [expr {int(floor($high_hz / $width + 1e-9))}]
     return [list $first $last]
 }

@@ -89,8 +89,22 @@ foreach x [tones 1024 {5 0.5 9 0.005}] {
 expect dft_dc_offset {::dft::sndr $shifted 5 2 16} {abs($result - 40.0) < 0.01}
 
 # dft: band edges of a 4096-point record at 256 kHz
-expect dft_band {::dft::band 4096 256000 23 1000} {$result eq {2 16}}
+expect dft_band {::dft::band 4096 256000 23 1000} {$result eq {1 16}}
+expect dft_band_sine {::dft::band 2048 256000 0 1000} {$result eq {1 8}}
 expect dft_band_fine {::dft::band 32768 256000 23 1000} {$result eq {3 128}}
+
+# dft: the sine's record, tone at bin 2, harmonics at bins 4 and 6 inside bins 1 to 8
+expect dft_hd3_bin6 {::dft::sndr [tones 2048 {2 0.75 6 0.00075}] 2 1 8} {abs($result - 60.0) < 0.01}
+# HD2's lower sidelobe falls on bin 3 beside the tone, so a sixth of it counts as signal
+expect dft_hd2_bin4 {::dft::sndr [tones 2048 {2 0.75 4 0.0075}] 2 1 8} {abs($result - 40.79) < 0.1}
+expect dft_hd_above_band {::dft::sndr [tones 2048 {2 0.75 10 0.75 6 0.00075}] 2 1 8} {abs($result - 60.0) < 0.01}
+
+# dft: the mean is removed, so a DC level does not leak into bin 1 beside the tone
+set lifted {}
+foreach x [tones 2048 {2 0.75 6 0.0075}] {
+    lappend lifted [expr {$x + 0.4}]
+}
+expect dft_mean_removed {::dft::sndr $lifted 2 1 8} {abs($result - 40.0) < 0.01}
 
 # dft: bad records fail
 expect_error dft_garbled {::dft::sndr [lreplace [tones 64 {5 1.0 9 0.1}] 3 3 nan?] 5 2 16} {*not a number*}
@@ -104,6 +118,14 @@ for {set n 0} {$n < 4160} {incr n} {
 }
 set ideal_bits [lrange [lindex [ideal_modulator $sine] 0] 64 end]
 expect dft_ideal_modulator {::dft::sndr [::bitstream::bipolar $ideal_bits] 5 2 16} {$result > 80.0}
+
+# dft: the same loop on the sine's record, 32 + 2048 cycles with the tone at bin 2
+set sine {}
+for {set n 0} {$n < 2080} {incr n} {
+    lappend sine [expr {0.75 * sin(2.0 * $pi * 2 * ($n - 32) / 2048.0)}]
+}
+set ideal_bits [lrange [lindex [ideal_modulator $sine] 0] 32 end]
+expect dft_ideal_sine_record {::dft::sndr [::bitstream::bipolar $ideal_bits] 2 1 8} {$result > 80.0}
 
 # bitstream: density and levels
 expect density_three_quarters {::bitstream::density {1 1 0 1}} {$result == 0.75}
@@ -132,6 +154,60 @@ expect_error read_missing {::bitstream::read_table [file join $root tests cases 
 expect_error read_garbled {::bitstream::read_table [file join $root tests cases wrdata_garbled.txt] 4} {*not a number*}
 expect_error read_short_row {::bitstream::read_table [file join $root tests cases wrdata_short_row.txt] 4} {*fields*}
 expect_error read_empty {::bitstream::read_table [file join $root tests cases wrdata_empty.txt] 4} {*no data*}
+
+# bitstream: decisions against the adder's sign, beyond the threshold only
+expect decision_errors {::bitstream::decision_errors {0.2 -0.3 0.1 -0.16 0.151} {1 1 0 0 0} 0.15} {$result == 2}
+expect decision_errors_none {::bitstream::decision_errors {0.2 -0.3 0.1 -0.16} {1 0 0 0} 0.15} {$result == 0}
+expect decision_errors_inverted {::bitstream::decision_errors {0.2 -0.3 0.16 -0.16} {0 1 0 1} 0.15} {$result == 4}
+expect_error decision_errors_lengths {::bitstream::decision_errors {0.2 -0.3} {1} 0.15} {*adder samples*}
+expect bit_errors {::bitstream::bit_errors {1 0 1 1} {1 1 1 0}} {$result == 2}
+expect_error bit_errors_lengths {::bitstream::bit_errors {1 0 1} {1 0}} {*bits*}
+
+# bitstream: the largest change and peak, the worst first and last
+expect largest_change_first {::bitstream::largest_change {0.0 0.1 0.2} {-0.03 0.11 0.2}} {abs($result - 0.03) < 1e-12}
+expect largest_change_last {::bitstream::largest_change {0.0 0.1 0.2} {0.0 0.11 0.23}} {abs($result - 0.03) < 1e-12}
+expect peak_first {::bitstream::peak {-0.9 0.5 0.3}} {$result == 0.9}
+expect peak_last {::bitstream::peak {0.3 0.5 -0.9}} {$result == 0.9}
+expect_error peak_empty {::bitstream::peak {}} {*no values*}
+expect_error largest_change_empty {::bitstream::largest_change {} {}} {*samples*}
+
+# bitstream: the worse of two runs, figure by figure, in both orders
+expect worse_figures_ab {::bitstream::worse_figures {decision_errors 0 x1_hold_mv 3.5} {decision_errors 2 x1_hold_mv 1.0}} {$result eq {decision_errors 2 x1_hold_mv 3.5}}
+expect worse_figures_ba {::bitstream::worse_figures {decision_errors 2 x1_hold_mv 1.0} {decision_errors 0 x1_hold_mv 3.5}} {$result eq {decision_errors 2 x1_hold_mv 3.5}}
+expect_error worse_figures_names {::bitstream::worse_figures {decision_errors 0} {bs_errors 1}} {*set against*}
+
+# bitstream: per-cycle samples of a synthetic record
+#
+# Period 16 us on a 1 us grid. In cycle n the adder reads 0.01 (n + 1) with the sign of
+# (-1)^n at 7 us, dp carries the same sign at 15 us only, bs carries the decision of
+# cycle n at 6 us of cycle n + 1, and x1 is 0.1 n, moved by 1 mV in p1 of cycle 2.
+proc synthetic_rows {cycles} {
+    set rows {}
+    for {set k 0} {$k < 16 * $cycles} {incr k} {
+        set t [expr {$k * 1e-6}]
+        set n [expr {$k / 16}]
+        set phase [expr {$k % 16}]
+        set sign [expr {$n % 2 == 0 ? 1 : -1}]
+        set dp [expr {$phase == 15 ? ($sign > 0 ? 3.3 : 0.0) : 1.0}]
+        set previous [expr {$n % 2 == 1 ? 1.2 : 0.0}]
+        set bs [expr {$phase == 6 ? $previous : 0.6}]
+        set y [expr {$phase == 7 ? 0.01 * ($n + 1) * $sign : 0.0}]
+        set x1 [expr {0.1 * $n + ($n == 2 && $phase == 7 ? 0.001 : 0.0)}]
+        set x2 [expr {-0.2 * $n}]
+        lappend rows [list $t $bs $t $dp $t [expr {1.5 + $y / 2}] $t [expr {1.5 - $y / 2}] \
+            $t [expr {1.5 + $x1 / 2}] $t [expr {1.5 - $x1 / 2}] $t [expr {1.5 + $x2 / 2}] $t [expr {1.5 - $x2 / 2}]]
+    }
+    return $rows
+}
+set synthetic_facts [dict create period 16e-6 offset 6e-6 strobe 7e-6 p2_end 15e-6 vdda 3.3 vddd 1.2]
+set synthetic [::bitstream::cycles [synthetic_rows 6] $synthetic_facts 1 4]
+expect cycles_decisions {dict get $synthetic decisions} {$result eq {0 1 0 1}}
+expect cycles_bits {dict get $synthetic bits} {$result eq {0 1 0 1}}
+expect cycles_adder {dict get $synthetic adder} {abs([lindex $result 0] + 0.02) < 1e-9 && abs([lindex $result 3] - 0.05) < 1e-9}
+expect cycles_x1_ends {dict get $synthetic x1_ends} {abs([lindex $result 0] - 0.1) < 1e-9 && abs([lindex $result 1] - 0.5) < 1e-9}
+expect cycles_x2_peak {::bitstream::peak [dict get $synthetic x2]} {abs($result - 0.8) < 1e-9}
+expect cycles_hold {::bitstream::largest_change [dict get $synthetic x1_p2_end] [dict get $synthetic x1_next_strobe]} {abs($result - 0.101) < 1e-9}
+expect_error cycles_past_end {::bitstream::cycles [synthetic_rows 6] $synthetic_facts 1 5} {*no sample*}
 
 foreach miss $misses {
     puts "known miss: $miss"

@@ -3,12 +3,12 @@ source [file join $root lib bitstream.tcl]
 source [file join $root lib dft.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set facts [::bitstream::read_facts [file join $folder facts.txt] {period offset vddd settle count tone band_hz}]
-set rows [::bitstream::read_table [file join $folder wave.txt] 6]
+set facts [::bitstream::read_facts [file join $folder facts.txt] {period offset strobe p2_end vdda vddd settle count tone band_hz}]
+set rows [::bitstream::read_table [file join $folder wave.txt] 16]
 set count [expr {int([dict get $facts count])}]
-lassign [::bitstream::record $rows $facts [expr {int([dict get $facts settle])}] $count] bits x1
-set samples [::bitstream::bipolar $bits]
-lassign [::dft::band $count [expr {1.0 / [dict get $facts period]}] 23.0 [dict get $facts band_hz]] first last
+set record [::bitstream::cycles $rows $facts [expr {int([dict get $facts settle])}] $count]
+set samples [::bitstream::bipolar [dict get $record bits]]
+lassign [::dft::band $count [expr {1.0 / [dict get $facts period]}] 0.0 [dict get $facts band_hz]] first last
 set tone [expr {int([dict get $facts tone])}]
 
 # spectrum for the plot, in dBFS of a full-scale tone
@@ -20,5 +20,10 @@ foreach power [::dft::bin_powers $samples 0 [expr {$count / 2 - 1}]] {
     incr bin
 }
 close $channel
+
 puts "band bins $first to $last, tone at bin $tone"
 puts "sndr_db = [format %.2f [::dft::sndr $samples $tone $first $last]]"
+puts "sndr_applied_db = [format %.2f [::dft::sndr [::bitstream::bipolar [dict get $record decisions]] $tone $first $last]]"
+foreach {name value} [::bitstream::loop_figures $record] {
+    puts "$name = $value"
+}

@@ -22,16 +22,16 @@ offset that a trim-search state machine sets on the tester.
 
 ## Results
 
-All figures come from the transistor-level schematic (no layout yet), at the tt corner, from
-`signoff sim signoff/okemod.toml BENCH --corner tt`. Amplifier and bias rows run at -40 C and 85 C, and
-the worse value is given. Rows under mismatch give the worst of their samples.
+Every figure comes from the transistor-level schematic (no layout yet), at the tt corner. Block rows
+come from `signoff sim signoff/okemod.toml BENCH --corner tt` on the kit as installed, run at -40 C and
+85 C where the row asks, and give the worse value. Rows under mismatch give the worst of their samples.
 
 | Row | Bench | Limit | tt |
 |---|---|---|---|
 | ota1_dc_gain | ota1_ac | at least 60 dB | 70.5 dB |
-| ota1_unity_gain | ota1_ac | at least 3 MHz | 4.70 MHz |
+| ota1_unity_gain | ota1_ac | at least 3 MHz | 4.69 MHz |
 | ota1_phase_margin | ota1_ac | at least 55 deg | 75.2 deg |
-| ota1_cm_phase_margin | ota1_ac | at least 45 deg | 94.9 deg |
+| ota1_cm_phase_margin | ota1_ac | at least 45 deg | 94.8 deg |
 | ota1_psrr_1k | ota1_psrr, 20 samples | at least 55 dB | 75.2 dB |
 | ota1_psrr_100k (stretch) | ota1_psrr, 20 samples | at least 40 dB | 70.5 dB |
 | ota2_phase_margin | ota2_ac | at least 55 deg | 79.9 deg |
@@ -40,24 +40,43 @@ the worse value is given. Rows under mismatch give the worst of their samples.
 | bias_startup | startup | at most 50 us | 9.86 us |
 | trim_range | trim, 20 samples | at least 12 mV | 13.05 mV |
 | trim_step | trim, 20 samples | at most 0.5 mV | 0.476 mV |
-| sine_sndr | sine | at least 65 dB | not measured, see below |
-| offset_sigma, dc_transfer, total_power | offset, dc, power | | not measured, see below |
 
-The whole-modulator benches stop with 'timestep too small' within the first cycles, because the kit's
-PSP model has no Newton voltage limiting. The cause, the cost per clock cycle and the way forward are in
-the design notes. These rows, the model, the trim-search logic, the first-integrator layout, the datasheet
-and the planted faults are listed in `signoff/pending`.
+The kit's compiled PSP model has no Newton voltage limiting, and no whole-modulator transient converges
+with it. The whole-modulator rows are therefore judged on a stand-in kit, equal to the installed kit
+except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make kit`), by
+`PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner tt`. The official `signoff run` lists
+these rows in `signoff/pending`. Every whole-modulator bench also prints its loop health: decision
+errors, bitstream errors, the drift of a held x1 and the state swings.
+
+| Row | Bench | Limit | tt, stand-in kit |
+|---|---|---|---|
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | SINE_README |
+| total_power | power | at most 260 uW | 69.5 uW |
+| dc_transfer | dc, five inputs, 512 cycles | at most 1% | 0.195% |
+| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.03 mV |
+| offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV |
+| decision errors, bitstream errors | every whole-modulator bench | 0 | 0 |
+| x1 hold | every whole-modulator bench | at most 30 mV | HOLD_README |
+
+The sine spectrum below comes from `make sine` (transistor-level schematic on the stand-in kit, tt).
+
+![Sine spectrum](doc/sine_spectrum.png)
+
+The model, the trim-search logic, the first-integrator layout and the datasheet are not built yet. They,
+the corners of the whole-modulator rows and every other open row are listed in `signoff/pending`.
 
 ## Set-up
 
 Two commands, from a clone that sits beside the project's `shared` folder, on a machine with ngspice 45,
-the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
+openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
 
-    apt-get install -y tcl make gnuplot-nox && make sine     # transistor-level sine at tt, SNDR and build/sine_spectrum.png
-    .ci/run                                                 # installs what it uses, then runs `make test`
+    apt-get install -y tcl make patch gnuplot-nox && make sine   # transistor-level sine at tt, SNDR and build/sine_spectrum.png
+    .ci/run                                                      # installs what it uses, then runs `make test`
 
-`make test` runs `make unit` (the DFT and bitstream tests, one line `N passed, N failed`) and then
-`signoff run signoff/okemod.toml`, and prints `signoff/pending`.
+`make sine` builds the stand-in kit in build/kit and runs the sine on one core for several hours (about
+6 to 8 s per clock cycle). `make test` runs `make unit` (the DFT and bitstream tests, one line
+`N passed, N failed`) and then `signoff run signoff/okemod.toml` on the kit as installed, and prints
+`signoff/pending`.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
@@ -70,7 +89,8 @@ item is listed in `signoff/pending`, with its reason and best figure.
 | cells | one SPICE subcircuit per block, and the top level okemod |
 | benches | ngspice decks, one per bench, and Tcl scripts that read their waveforms |
 | lib | the Hann-windowed DFT and the bitstream reader, in Tcl |
-| tests | unit tests of lib, with their inputs in tests/cases |
+| kit | the Newton-limiting patch of the stand-in kit's PSP |
+| tests | unit tests of lib with their inputs in tests/cases, and planted faults in tests/faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
-| scripts | plotting |
+| doc | design review table, design notes and plots |
+| scripts | the stand-in kit and plotting |
