@@ -189,8 +189,8 @@ Measured on one core at tt on the stand-in kit with the decks as committed (gear
 regeneration load): 129 cycles after a 10 us ramp took 13 min 1 s, about 6.0 s per cycle, with three
 other simulations on the machine. The same run on trap took 8 min 10 s, 3.8 s per cycle. With all eight
 cores busy a cycle takes about 8 s: the five dc runs of 16 + 512 cycles took 70 min 52 s of wall time, and
-the 20 offset samples of 16 + 32 cycles 25 min 1 s. The target of 3 s per cycle is not met. The trim path (trimdac, the six trim up-shifters and trimref) holds a third
-of the devices and never switches, and the clock generator another 14%, so they are the levers for the
+the 20 offset samples of 16 + 32 cycles 25 min 1 s. The whole sine at tt took about 5.9 s per cycle (next section). The target of 3 s per cycle is not met.
+The trim path (trimdac, the six trim up-shifters and trimref) holds a third of the devices and never switches, and the clock generator another 14%, so they are the levers for the
 next step.
 
 Stand-in runs at tt
@@ -223,8 +223,18 @@ decision or a bitstream error, and no held x1 moved by more than 0.13 mV.
      - sigma 1.93 mV, samples from -4.80 to 2.52 mV
      - 0.122 mV
      - 0.82 V, 0.41 V
-   * - sine
-     - SINE_NOTES
+   * - sine, -6 dBFS at bin 2 of 2,048 cycles
+     - SNDR 84.84 dB over band bins 1 to 8 (the same from the decisions the loop applied)
+     - 0.094 mV
+     - 0.85 V, 0.76 V
+
+The sine (`make sine`, started first and alone for most of its run) took 3 h 23 min 21 s of wall time
+for the 10 us ramp and 2,080 cycles, about 5.9 s per cycle, with one or two shorter stand-in runs on the
+machine for about 90 minutes of it. Its 84.84 dB stands against 84.43 dB for the ideal second-order loop on the
+same record, tone and band (the loop of the unit test dft_ideal_sine_record), so within what one
+record resolves nothing is left between the transistor loop and the ideal one: the harmonics at bins 4
+and 6 stay below the quantisation noise, the held x1 moves by at most 0.094 mV, and no decision is
+wrong. Thermal and flicker noise are not in a transient run; the noise budget is the model's part.
 
 Runs at the other corners on the stand-in kit, made so far:
 
@@ -234,9 +244,10 @@ Runs at the other corners on the stand-in kit, made so far:
   (next section); decision_errors 0, x1 hold at most 0.341 mV.
 - dc at fast_hot, 0.45 V input only (`--at vin=0.45`): density error 0.234%, decision_errors 0,
   bs_errors 0, x1 0.80 V, x2 0.51 V, x1 hold 0.039 mV.
-- dc at slow_cold, 0.45 V input only: did not finish within its 90 minutes while all eight cores were
-  shared, so it gave no figure.
-
+- dc at slow_cold, 0.45 V input only: density error 9.92%, missed, from 51 wrong bits at the bitstream
+  pin (next section); decision_errors 0, x1 0.81 V, x2 0.54 V, x1 hold 1.02 mV. A first attempt
+  did not finish within its 90 minutes while all eight cores were shared; this one took 51 min with
+  two simulations on the machine.
 - trim_sign at fast_hot: 14.08 mV from code 16 to 48; at slow_cold 14.11 mV. Both runs made no
   decision or bitstream error, and x1 held within 0.057 and 0.287 mV.
 - power at fast_hot: 101.8 uW; at slow_cold 45.2 uW. No decision or bitstream error, x1 held within
@@ -249,14 +260,23 @@ Bitstream latch at slow_cold
 
 The offset bench at slow_cold on the stand-in kit (`PDK_ROOT=build/kit signoff sim
 signoff/okemod.toml offset --corner slow_cold`) read sample 8 as 95.7 mV, one bit of the 32 counted,
-and printed bs_errors = 1, so offset_sigma came out at 21.6 mV. The decisions that the loop applied were
-all correct. In cycle 43 the comparator decided 0 on -114 mV and held it through p2. About 19 ns after
-the strobe ended, with both set and reset inputs of the NOR latch low and every node of the comparator
-flat, dp and dn exchanged states within one 0.75 ns time step, so bs read 1 for that cycle. Nothing in
-the circuit drives that transition, so it is taken as the solver stepping across to the latch's other
-stable state, as the fast StrongARM did before it was loaded. The latch nodes carry only a few fF. The
-fix, and the offset, dc and trim_sign runs at slow_cold and fast_hot that judge it, belong to the
-closing of the corners and are not made yet.
+and printed bs_errors = 1, so offset_sigma came out at 21.6 mV. The dc bench at slow_cold, 0.45 V input
+(`... dc --corner slow_cold --at vin=0.45`), printed bs_errors = 51 and a density error of 9.92%, while
+the decisions the loop applied gave a ones density of 0.6504 against 0.65. In all 51 cycles the NOR
+latch held a 1 through p2 and fell to 0 within 0.25 us of the next clk rise, after the strobe had ended.
+
+A 16 + 24 cycle run of the same dc deck with every latch, comparator and gating node saved at each
+time step (outside signoff, in a scratch folder) shows ten such changes of the latch while the
+comparator is in reset: six from 1 to 0 about 50 ns after the clk rise, and four from 0 to 1 just
+before the next strobe. In each, every node of the comparator, both latch inputs, the reference
+gating and the down-shifter are settled, and dp and dn exchange states within one time step of about
+0.8 ns, as the step grows after a clock edge. Nothing in the circuit drives that transition. It is
+taken as Newton's iteration landing on the latch's other stable state, because dp and dn carry only
+a few fF of gates, as the unloaded StrongARM did before it. The same 24-cycle run with about 54 fF of
+cap_cmim (6 by 6 um) on each of dp and dn made no such change, in 4 min 7 s against 4 min 9 s. That
+load still lets the latch settle within a few ns at slow_cold, far ahead of p2. It is not in this
+commit, because the sine at tt judges this circuit and a changed latch needs a new sine. It comes with
+the corners, with the offset, dc and trim_sign runs at slow_cold and fast_hot that judge it.
 
 Sign-off status
 ---------------

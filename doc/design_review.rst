@@ -111,8 +111,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
        the model, and a target of 3 s per cycle from fewer devices in the static trim path and the clock
        generator.
-     - seconds per cycle and CI time in the design notes. At about 6 s per cycle on gear the target is not
-       met yet.
+     - seconds per cycle and CI time in the design notes. At about 5.9 s per cycle on gear (the whole
+       sine took 3 h 23 min) the target is not met yet.
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.
@@ -125,7 +125,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - high
      - A CI subset of stand-in runs that judges every whole-modulator row at one point, and the sine run
        before every landing that changes a circuit or a deck, recorded with its figures.
-     - the sine and the stand-in runs at tt recorded in the design notes. The CI subset is not built yet.
+     - the sine (84.84 dB at tt) and the stand-in runs at tt recorded in the design notes. The CI subset
+       is not built yet.
    * - 16
      - With the tone at bin 5 of 2,048 cycles, HD2 and HD3 fall outside the band, so the sine cannot see
        distortion.
@@ -155,4 +156,5 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - The strobe ends only after p2 has fallen (reset on the phase 1 enable), so the decision holds from
        before p2 rises until after p2 and p2e fall. Every whole-modulator bench prints bs_errors and
        x1_hold_mv.
-     - strobe_hold in clockgen_tr (0.70 ns at tt), and the *_bs_errors and *_x1_hold rows
+     - strobe_hold in clockgen_tr (0.70 ns at tt), the *_bs_errors and *_x1_hold rows, and the whole
+       sine at tt on the stand-in (84.84 dB, no bitstream error, x1 hold 0.094 mV)

@@ -50,15 +50,16 @@ errors, bitstream errors, the drift of a held x1 and the state swings.
 
 | Row | Bench | Limit | tt, stand-in kit |
 |---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | SINE_README |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 84.84 dB |
 | total_power | power | at most 260 uW | 69.5 uW |
 | dc_transfer | dc, five inputs, 512 cycles | at most 1% | 0.195% |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.03 mV |
 | offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | HOLD_README |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.122 mV |
 
-The sine spectrum below comes from `make sine` (transistor-level schematic on the stand-in kit, tt).
+The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
+stand-in kit): the transistor-level schematic at tt, SNDR 84.84 dB in the 1 kHz band.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
@@ -73,8 +74,8 @@ openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
     apt-get install -y tcl make patch gnuplot-nox && make sine   # transistor-level sine at tt, SNDR and build/sine_spectrum.png
     .ci/run                                                      # installs what it uses, then runs `make test`
 
-`make sine` builds the stand-in kit in build/kit and runs the sine on one core for several hours (about
-6 to 8 s per clock cycle). `make test` runs `make unit` (the DFT and bitstream tests, one line
+`make sine` builds the stand-in kit in build/kit and runs the sine on one core for about three and a half
+hours (3 h 23 min at about 5.9 s per clock cycle, with one or two other simulations on the machine). `make test` runs `make unit` (the DFT and bitstream tests, one line
 `N passed, N failed`) and then `signoff run signoff/okemod.toml` on the kit as installed, and prints
 `signoff/pending`.
 
