@@ -281,8 +281,10 @@ the corners, with the offset, dc and trim_sign runs at slow_cold and fast_hot th
 Sign-off status
 ---------------
 
-The official run (`signoff run signoff/okemod.toml` on the kit as installed, 7 min 34 s of wall time while
-one stand-in simulation shared the eight cores) ends SIGNOFF OPEN with 26 of 58 spec items passed. Every
-block row is met at tt, slow_cold and fast_hot, and the planted start-up fault is caught. Every
-whole-modulator run stops with 'timestep too small' in its supply ramp (power at 2.41 us), so those rows
-are listed in signoff/pending with the stand-in figures above.
+CI on a fresh clone beside the shared folder, with an empty HOME (`.ci/run`: `make unit`, then
+`signoff run signoff/okemod.toml` on the kit as installed), took 3 min 21 s of wall time on a quiet
+machine. The unit tests print 55 passed, 0 failed. The official run ends SIGNOFF OPEN with 26 of 58 spec
+items passed, the lock compared and the planted start-up fault caught. Every block row is met at tt,
+slow_cold and fast_hot. Every whole-modulator run stops with 'timestep too small' in its supply ramp
+(power at 2.41 us, offset at 1.40 us), so those rows are listed in signoff/pending with the stand-in
+figures above. The stand-in runs are not part of CI yet.
