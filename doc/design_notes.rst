@@ -100,7 +100,7 @@ means more ones. The first trimdac gave -0.43 mV per step, so a higher code lowe
 whole-modulator run at code 16 with that trimdac, with gear integration,
 read +7.02 mV against +6.87 mV predicted by the trim bench, which confirms the sign
 convention of the bench. The steering pairs and the always-on unit were swapped, and all 63 steps are now
-positive (trim, tt). trim_sign, which judges the signed change on the whole modulator, cannot run yet.
+positive (trim, tt). trim_sign, which judges the signed change on the whole modulator, runs on the stand-in kit (Stand-in runs at tt).
 
 Start-up node coupling
 ----------------------
