@@ -282,7 +282,7 @@ Sign-off status
 ---------------
 
 CI on a fresh clone beside the shared folder, with an empty HOME (`.ci/run`: `make unit`, then
-`signoff run signoff/okemod.toml` on the kit as installed), took 3 min 21 s of wall time on a quiet
+`signoff run signoff/okemod.toml` on the kit as installed), took 3 min 21 s and 3 min 22 s of wall time in two runs on a quiet
 machine. The unit tests print 55 passed, 0 failed. The official run ends SIGNOFF OPEN with 26 of 58 spec
 items passed, the lock compared and the planted start-up fault caught. Every block row is met at tt,
 slow_cold and fast_hot. Every whole-modulator run stops with 'timestep too small' in its supply ramp
