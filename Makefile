@@ -4,7 +4,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 KIT := $(abspath $(BUILD)/kit)
 
-.PHONY: all unit test signoff kit sine lock clean
+.PHONY: all unit test signoff pending kit sine lock clean modulator modulator-full
 
 all: sine
 
@@ -21,10 +21,18 @@ signoff:
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff
+# the official run, then the whole-modulator rows on the stand-in kit
+test: unit
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory modulator || status=1; fi; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # stand-in kit: the kit's own PSP source with Newton limiting, for whole-modulator runs only
 kit: $(BUILD)/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
@@ -39,6 +47,33 @@ sine: kit
 		$(BUILD)/sine_spectrum.png \
 		"Okemod transistor-level schematic on the stand-in kit, tt corner\\n$(SIGNOFF) sim $(CONFIG) sine --corner tt (make sine)"
 	@grep -E '^(sndr_db|sndr_applied_db|decision_errors|bs_errors|x1_hold_mv) =' $(BUILD)/sine/spec/sine/tt/post.log
+
+# whole-modulator rows on the stand-in kit, each run judged by its signoff sim verdicts
+# run names are BENCH@CORNER or BENCH@CORNER@VIN
+MODULATOR := $(BUILD)/modulator
+DC_INPUTS := -0.9 -0.45 0.0 0.45 0.9
+CORNERS := tt slow_cold fast_hot
+MODULATOR_CI := $(foreach vin,$(DC_INPUTS),dc@tt@$(vin)) dc@slow_cold@0.45 dc@fast_hot@0.45 \
+	offset@tt $(foreach corner,$(CORNERS),power@$(corner) trim_sign@$(corner))
+MODULATOR_FULL := $(foreach corner,$(CORNERS),$(foreach vin,$(DC_INPUTS),dc@$(corner)@$(vin))) \
+	$(foreach corner,$(CORNERS),offset@$(corner) power@$(corner) trim_sign@$(corner))
+# offset runs its 20 samples on two cores of the eight
+OFFSET_CORES := 2
+JOBS ?= 8
+
+modulator: kit
+	@rm -rf $(MODULATOR)
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix $(MODULATOR)/,$(addsuffix .ok,$(MODULATOR_CI)))
+	@echo "make modulator: $(words $(MODULATOR_CI)) runs met"
+
+modulator-full: kit
+	@rm -rf $(MODULATOR)-full
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix $(MODULATOR)-full/,$(addsuffix .ok,$(MODULATOR_FULL)))
+	@echo "make modulator-full: $(words $(MODULATOR_FULL)) runs met"
+
+$(MODULATOR)/%.ok $(MODULATOR)-full/%.ok:
+	tclsh scripts/modulator.tcl $(KIT) $(basename $@) $(if $(filter offset@%,$*),$(OFFSET_CORES),1) $(subst @, ,$*)
+	@touch $@
 
 clean:
 	rm -rf $(BUILD)

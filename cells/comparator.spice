@@ -40,4 +40,10 @@ xs2n1 dn ob1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xs2n2 dn dp vss vss sg13_hv_nmos w=0.5u l=0.45u
 xs2p1 s2 ob1 vdda vdda sg13_hv_pmos w=1u l=0.45u
 xs2p2 dn dp s2 vdda sg13_hv_pmos w=1u l=0.45u
+
+* latch hold load, about 54 fF per side
+* with gates alone on dp and dn the solver crossed the latch to its other state in one step while
+* nothing drove it (slow_cold runs); the load keeps a held bit held and still settles within a few ns
+xcd1 dp vss cap_cmim w=6u l=6u
+xcd2 dn vss cap_cmim w=6u l=6u
 .ends comparator

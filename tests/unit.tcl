@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib dft.tcl]
 source [file join $root lib bitstream.tcl]
+source [file join $root lib verdict.tcl]
 
 set passed 0
 set failed 0
@@ -208,6 +209,20 @@ expect cycles_x1_ends {dict get $synthetic x1_ends} {abs([lindex $result 0] - 0.
 expect cycles_x2_peak {::bitstream::peak [dict get $synthetic x2]} {abs($result - 0.8) < 1e-9}
 expect cycles_hold {::bitstream::largest_change [dict get $synthetic x1_p2_end] [dict get $synthetic x1_next_strobe]} {abs($result - 0.101) < 1e-9}
 expect_error cycles_past_end {::bitstream::cycles [synthetic_rows 6] $synthetic_facts 1 5} {*no sample*}
+
+# verdict: each row read as signoff sim printed it
+set verdict_log [file join $root tests cases verdicts_power.txt]
+expect verdict_met {dict get [::verdict::rows $verdict_log {total_power}] total_power} {$result eq "met"}
+expect verdict_missed {dict get [::verdict::rows $verdict_log {power_bs_errors}] power_bs_errors} {$result eq "missed"}
+expect verdict_not_measured {dict get [::verdict::rows $verdict_log {model_agreement}] model_agreement} {$result eq "not measured"}
+expect verdict_absent {dict get [::verdict::rows $verdict_log {power_x1_hold}] power_x1_hold} {$result eq "absent"}
+expect verdict_all_met {::verdict::all_met [::verdict::rows $verdict_log {total_power power_decision_errors}]} {$result == 1}
+expect verdict_one_missed_first {::verdict::all_met [::verdict::rows $verdict_log {power_bs_errors total_power}]} {$result == 0}
+expect verdict_one_missed_last {::verdict::all_met [::verdict::rows $verdict_log {total_power power_bs_errors}]} {$result == 0}
+expect verdict_absent_fails {::verdict::all_met [::verdict::rows $verdict_log {total_power power_x1_hold}]} {$result == 0}
+expect_error verdict_no_log {::verdict::rows [file join $root tests cases absent.txt] {total_power}} {*no log*}
+expect_error verdict_twice {::verdict::rows [file join $root tests cases verdicts_twice.txt] {total_power}} {*printed twice*}
+expect_error verdict_nothing {::verdict::all_met {}} {*no rows*}
 
 foreach miss $misses {
     puts "known miss: $miss"
