@@ -193,11 +193,11 @@ the 20 offset samples of 16 + 32 cycles 25 min 1 s. The whole sine at tt took ab
 The trim path (trimdac, the six trim up-shifters and trimref) holds a third of the devices and never switches, and the clock generator another 14%, so they are the levers for the
 next step.
 
-Stand-in runs at tt
--------------------
+Stand-in runs on the first circuit
+----------------------------------
 
-Each whole-modulator bench was run once at tt on the stand-in kit, with the circuit and decks of this
-commit, by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner tt`. No run made a wrong
+Each whole-modulator bench was run once at tt on the stand-in kit, with the circuit and decks of commit
+37d050a (before the latch hold load of the next section), by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner tt`. No run made a wrong
 decision or a bitstream error, and no held x1 moved by more than 0.13 mV.
 
 .. list-table::
@@ -274,9 +274,77 @@ gating and the down-shifter are settled, and dp and dn exchange states within on
 taken as Newton's iteration landing on the latch's other stable state, because dp and dn carry only
 a few fF of gates, as the unloaded StrongARM did before it. The same 24-cycle run with about 54 fF of
 cap_cmim (6 by 6 um) on each of dp and dn made no such change, in 4 min 7 s against 4 min 9 s. That
-load still lets the latch settle within a few ns at slow_cold, far ahead of p2. It is not in this
-commit, because the sine at tt judges this circuit and a changed latch needs a new sine. It comes with
-the corners, with the offset, dc and trim_sign runs at slow_cold and fast_hot that judge it.
+load still lets the latch settle within a few ns at slow_cold, far ahead of p2. The load is now in the
+comparator (xcd1, xcd2). The comparator bench gives a 1 mV decision in 4.76 ns at tt, 5.15 ns at
+slow_cold and 4.44 ns at fast_hot, and the bitstream 23.3 to 23.8 ns after the strobe. The sweep of the
+next section judges the change at all three corners: offset at slow_cold is now 1.98 mV over 20
+samples, and no run has a bitstream error.
+
+Stand-in sweep with the latch hold load
+---------------------------------------
+
+`make modulator` runs the CI subset of the whole-modulator benches on the stand-in kit and
+`make modulator-full` the full sweep, each run as `PDK_ROOT=build/kit signoff sim
+signoff/okemod.toml BENCH --corner CORNER [--at vin=V]` through scripts/modulator.tcl, which fails
+unless signoff printed every judged row of that run as met. model_agreement is left out of both until
+the model prints model_gap_pct. The CI subset is dc at its five inputs at tt and at 0.45 V at slow_cold
+and fast_hot, offset over 20 samples at tt, and power and trim_sign at all three corners. The full
+sweep adds dc at its five inputs and offset at every corner.
+
+The full sweep ran on commit 3a987cb, beside the transistor sine and up to three other simulations,
+so that 10 to 13 simulations shared the eight cores. No run made a wrong decision or a bitstream
+error, and every judged row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - offset, 20 samples, sigma
+     - 1.93 mV (-4.80 to 2.48 mV)
+     - 1.98 mV (-4.93 to 2.50 mV)
+     - 1.90 mV (-4.70 to 2.51 mV)
+   * - dc, density error
+     - 0.078, 0.156, 0.195, 0.039 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.078, 0.156 and 0.039% at -0.9, -0.45 and 0.45 V
+     - 0.039% at 0.45 V
+   * - power
+     - 69.65 uW
+     - 45.34 uW
+     - 102.01 uW
+   * - trim_sign, code 16 to 48
+     - 14.02 mV
+     - 14.08 mV
+     - 14.07 mV
+
+The held x1 moved by at most 0.12 mV at tt and 0.36 mV at the other corners in offset, power and
+trim_sign, and by 1.54 mV in dc at slow_cold and 0.45 V. The largest move of all runs, 12.65 mV (row at most 30 mV), came in dc at slow_cold and
+-0.9 V, where the slow amplifier is still settling the full-scale step at the end of p2. In dc, x1
+reached at most 0.82 V and x2 at most 0.55 V (rows 1.5 and 1.0 V). A dc run of 16 + 512 cycles took
+4,927 to 5,249 s, about 9.3 to 9.9 s per cycle under that load. The 20 offset samples of a corner took
+60 to 63 min on two cores, power 350 to 415 s and trim_sign 702 to 776 s.
+
+The dc runs at 0.45 V at slow_cold and fast_hot were started again after the first attempts were
+stopped, and their logs also hold the 'not measured' verdicts of the stopped attempts, so
+scripts/modulator.tcl refused them (a row printed twice). Their figures above are those of the
+completed runs, which signoff judged as met on every row.
+
+Not run in this sweep: dc at 0 and 0.9 V at slow_cold and at -0.9, -0.45, 0 and 0.9 V at fast_hot. They
+were started and stopped after a few minutes, to leave the cores to the sine and to CI within the
+day, and run with the next sweep.
+
+Trap against gear
+-----------------
+
+The dc deck at tt and 0.45 V was run once on trap at the default trtol, from a scratch copy of the deck
+with only the method changed, by `PDK_ROOT=build/kit signoff sim` on a scratch configuration that
+includes signoff/okemod.toml. Against gear on the same input, trap gave a density error of 0.156%
+against 0.039%, a held x1 moving by 5.77 mV against 0.082 mV, and state swings of 1.34 V on x1 and
+1.36 V on x2 against 0.79 and 0.50 V, which would miss dc_x2_peak. Trap does not agree with gear on dc,
+so dc stays on gear with the other whole-modulator decks. The sine was not run on trap. Its drift of a
+held x1 alone would hold it near 60 dB (Trap drift on a held state), and the core went to the gear sine.
 
 Crossings of the corner ranges
 ------------------------------

@@ -89,8 +89,9 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - The whole-modulator benches also run on a stand-in kit, equal to the installed kit except for PSP
        built from the kit's own Verilog-A with limitlog limiting (`make kit`). The official run keeps these
        rows pending with reasons that start with 'tool:'.
-     - power, trim_sign, dc, offset and sine on the stand-in (`make sine` for the sine), and startup, trim and
-       ota1_ac with equal figures on both builds (design notes)
+     - `make modulator` in CI and `make modulator-full` (every whole-modulator row on the stand-in at
+       tt, slow_cold and fast_hot), `make sine`, and startup, trim and ota1_ac with equal figures on both
+       builds (design notes)
    * - 11
      - A StrongARM that regenerates in 0.2 ns is decided by the solver's step, not by its input, so one
        decision in six was wrong and the loop ran a large limit cycle.
@@ -111,8 +112,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
        the model, and a target of 3 s per cycle from fewer devices in the static trim path and the clock
        generator.
-     - seconds per cycle and CI time in the design notes. At about 5.9 s per cycle on gear (the whole
-       sine took 3 h 23 min) the target is not met yet.
+     - seconds per cycle and CI time in the design notes. At about 5.9 s per cycle on gear alone and 9.3
+       to 9.9 s with the cores shared, the target is not met yet.
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.
@@ -125,8 +126,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - high
      - A CI subset of stand-in runs that judges every whole-modulator row at one point, and the sine run
        before every landing that changes a circuit or a deck, recorded with its figures.
-     - the sine (84.84 dB at tt) and the stand-in runs at tt recorded in the design notes. The CI subset
-       is not built yet.
+     - `make modulator` after the official run in CI, which fails on any judged row not met, and the
+       sine and full sweep recorded in the design notes
    * - 16
      - With the tone at bin 5 of 2,048 cycles, HD2 and HD3 fall outside the band, so the sine cannot see
        distortion.
@@ -137,7 +138,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - Trap drifts 1 to 4 mV on a held x1, which the x1-corrected offset reads as several millivolts.
      - medium
      - Every whole-modulator deck runs on gear.
-     - *_x1_hold rows of every whole-modulator bench (trap 4.15 mV, gear 0.10 mV in the same 96-cycle run)
+     - *_x1_hold rows of every whole-modulator bench (trap 4.15 mV, gear 0.10 mV in the same 96-cycle run),
+       and dc at tt and 0.45 V on trap against gear (design notes, Trap against gear)
    * - 18
      - A decision window of 1 mV fails a working loop on the comparator's own offset and on the adder's
        switch kick.

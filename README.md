@@ -44,27 +44,29 @@ come from `signoff sim signoff/okemod.toml BENCH --corner tt` on the kit as inst
 The kit's compiled PSP model has no Newton voltage limiting, and no whole-modulator transient converges
 with it. The whole-modulator rows are therefore judged on a stand-in kit, equal to the installed kit
 except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make kit`), by
-`PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner tt`. The official `signoff run` lists
-these rows in `signoff/pending`. Every whole-modulator bench also prints its loop health: decision
-errors, bitstream errors, the drift of a held x1 and the state swings.
+`PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner CORNER` (`make modulator` for the CI
+subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
+`signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
+errors, the drift of a held x1 and the state swings. Figures below are from `make modulator-full` on the
+schematic, and the sine from `make sine` at tt.
 
-| Row | Bench | Limit | tt, stand-in kit |
-|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 84.84 dB |
-| total_power | power | at most 260 uW | 69.5 uW |
-| dc_transfer | dc, five inputs, 512 cycles | at most 1% | 0.195% |
-| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.03 mV |
-| offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV |
-| decision errors, bitstream errors | every whole-modulator bench | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | 0.122 mV |
+| Row | Bench | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 84.84 dB (first circuit) | | |
+| total_power | power | at most 260 uW | 69.65 uW | 45.34 uW | 102.0 uW |
+| dc_transfer | dc, 512 cycles, worst input run | at most 1% | 0.195% (five inputs) | 0.156% (three inputs) | 0.039% (0.45 V) |
+| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.02 mV | 14.08 mV | 14.07 mV |
+| offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV | 1.98 mV | 1.90 mV |
+| decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.12 mV | 12.65 mV | 0.063 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
 stand-in kit): the transistor-level schematic at tt, SNDR 84.84 dB in the 1 kHz band.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
-The model, the trim-search logic, the first-integrator layout and the datasheet are not built yet. They,
-the corners of the whole-modulator rows and every other open row are listed in `signoff/pending`.
+The model, the trim-search logic, the first-integrator layout and the datasheet are not built yet. They
+and every other open row are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -75,9 +77,11 @@ openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
     .ci/run                                                      # installs what it uses, then runs `make test`
 
 `make sine` builds the stand-in kit in build/kit and runs the sine on one core for about three and a half
-hours (3 h 23 min at about 5.9 s per clock cycle, with one or two other simulations on the machine). `make test` runs `make unit` (the DFT and bitstream tests, one line
-`N passed, N failed`) and then `signoff run signoff/okemod.toml` on the kit as installed, and prints
-`signoff/pending`.
+hours (3 h 23 min at about 5.9 s per clock cycle, with one or two other simulations on the machine).
+`make test` runs `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`),
+then `signoff run signoff/okemod.toml` on the kit as installed, then `make modulator` (the CI subset of
+whole-modulator runs on the stand-in kit, eight at a time), and prints `signoff/pending`. It fails when
+the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
@@ -89,9 +93,9 @@ item is listed in `signoff/pending`, with its reason and best figure.
 |---|---|
 | cells | one SPICE subcircuit per block, and the top level okemod |
 | benches | ngspice decks, one per bench, and Tcl scripts that read their waveforms |
-| lib | the Hann-windowed DFT and the bitstream reader, in Tcl |
+| lib | the Hann-windowed DFT, the bitstream reader and the reader of signoff's verdicts, in Tcl |
 | kit | the Newton-limiting patch of the stand-in kit's PSP |
 | tests | unit tests of lib with their inputs in tests/cases, and planted faults in tests/faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design review table, design notes and plots |
-| scripts | the stand-in kit and plotting |
+| scripts | the stand-in kit, the stand-in runs of `make modulator` and plotting |
