@@ -331,6 +331,11 @@ stopped, and their logs also hold the 'not measured' verdicts of the stopped att
 scripts/modulator.tcl refused them (a row printed twice). Their figures above are those of the
 completed runs, which signoff judged as met on every row.
 
+The transistor sine of this circuit (`make sine` on commit 3a987cb) took 4 h 41 min 48 s on a shared
+core and gave 80.34 dB at -6 dBFS (row at least 65 dB), with no wrong decision, no bitstream error and
+a held x1 moving by at most 0.089 mV. That is 4.5 dB below the first circuit's 84.84 dB on the same
+record. The cause is not yet found, and no new spectrum was plotted.
+
 Not run in this sweep: dc at 0 and 0.9 V at slow_cold and at -0.9, -0.45, 0 and 0.9 V at fast_hot. They
 were started and stopped after a few minutes, to leave the cores to the sine and to CI within the
 day, and run with the next sweep.
@@ -364,10 +369,14 @@ mending, so no crossing was added as a row.
 Sign-off status
 ---------------
 
-CI on a fresh clone beside the shared folder, with an empty HOME (`.ci/run`: `make unit`, then
-`signoff run signoff/okemod.toml` on the kit as installed), took 3 min 21 s and 3 min 22 s of wall time in two runs on a quiet
-machine. The unit tests print 55 passed, 0 failed. The official run ends SIGNOFF OPEN with 26 of 58 spec
-items passed, the lock compared and the planted start-up fault caught. Every block row is met at tt,
-slow_cold and fast_hot. Every whole-modulator run stops with 'timestep too small' in its supply ramp
-(power at 2.41 us, offset at 1.40 us), so those rows are listed in signoff/pending with the stand-in
-figures above. The stand-in runs are not part of CI yet.
+CI on a fresh clone of commit 71b505c beside the shared folder, with an empty HOME (`.ci/run`: `make
+unit`, `signoff run signoff/okemod.toml` on the kit as installed, then `make modulator` on the
+stand-in kit), took 1 h 36 min 53 s of wall time while the transistor sine ran beside it on a ninth process.
+The unit tests print 66 passed, 0 failed. The official run ends SIGNOFF OPEN with 26 of 58 spec items
+passed, the lock compared and the planted start-up fault caught; every block row is met at tt,
+slow_cold and fast_hot, and every whole-modulator run stops with 'timestep too small' in its supply
+ramp, so those rows stay in signoff/pending with their stand-in figures. `make modulator` met every
+judged row in its 14 runs: dc runs of 16 + 512 cycles took 4,626 to 4,940 s, about 8.8 to 9.4 s per
+cycle with nine simulations on the eight cores, and set the CI time. The full sweep's wall time was
+about 2 h 36 min for the runs made (two make runs of 1 h 31 min and 1 h 5 min), with the sine and up to
+three other simulations beside it.

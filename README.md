@@ -52,7 +52,7 @@ schematic, and the sine from `make sine` at tt.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 84.84 dB (first circuit) | | |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB | | |
 | total_power | power | at most 260 uW | 69.65 uW | 45.34 uW | 102.0 uW |
 | dc_transfer | dc, 512 cycles, worst input run | at most 1% | 0.195% (five inputs) | 0.156% (three inputs) | 0.039% (0.45 V) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.02 mV | 14.08 mV | 14.07 mV |
@@ -80,7 +80,7 @@ openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
 hours (3 h 23 min at about 5.9 s per clock cycle, with one or two other simulations on the machine).
 `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`),
 then `signoff run signoff/okemod.toml` on the kit as installed, then `make modulator` (the CI subset of
-whole-modulator runs on the stand-in kit, eight at a time), and prints `signoff/pending`. It fails when
+whole-modulator runs on the stand-in kit, eight at a time, about 1 h 37 min in all on a shared machine), and prints `signoff/pending`. It fails when
 the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
