@@ -334,7 +334,7 @@ completed runs, which signoff judged as met on every row.
 The transistor sine of this circuit (`make sine` on commit 3a987cb) took 4 h 41 min 48 s on a shared
 core and gave 80.34 dB at -6 dBFS (row at least 65 dB), with no wrong decision, no bitstream error and
 a held x1 moving by at most 0.089 mV. That is 4.5 dB below the first circuit's 84.84 dB on the same
-record. The cause is not yet found, and no new spectrum was plotted.
+record. The cause is not yet found. doc/sine_spectrum.png now shows this run.
 
 Not run in this sweep: dc at 0 and 0.9 V at slow_cold and at -0.9, -0.45, 0 and 0.9 V at fast_hot. They
 were started and stopped after a few minutes, to leave the cores to the sine and to CI within the

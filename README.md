@@ -61,7 +61,7 @@ schematic, and the sine from `make sine` at tt.
 | x1 hold | every whole-modulator bench | at most 30 mV | 0.12 mV | 12.65 mV | 0.063 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
-stand-in kit): the transistor-level schematic at tt, SNDR 84.84 dB in the 1 kHz band.
+stand-in kit): the transistor-level schematic at tt, SNDR 80.34 dB in the 1 kHz band.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
