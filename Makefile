@@ -71,7 +71,11 @@ modulator-full: kit
 	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix $(MODULATOR)-full/,$(addsuffix .ok,$(MODULATOR_FULL)))
 	@echo "make modulator-full: $(words $(MODULATOR_FULL)) runs met"
 
-$(MODULATOR)/%.ok $(MODULATOR)-full/%.ok:
+$(MODULATOR)/%.ok:
+	tclsh scripts/modulator.tcl $(KIT) $(basename $@) $(if $(filter offset@%,$*),$(OFFSET_CORES),1) $(subst @, ,$*)
+	@touch $@
+
+$(MODULATOR)-full/%.ok:
 	tclsh scripts/modulator.tcl $(KIT) $(basename $@) $(if $(filter offset@%,$*),$(OFFSET_CORES),1) $(subst @, ,$*)
 	@touch $@
 

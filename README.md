@@ -76,12 +76,13 @@ openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
     apt-get install -y tcl make patch gnuplot-nox && make sine   # transistor-level sine at tt, SNDR and build/sine_spectrum.png
     .ci/run                                                      # installs what it uses, then runs `make test`
 
-`make sine` builds the stand-in kit in build/kit and runs the sine on one core for about three and a half
-hours (3 h 23 min at about 5.9 s per clock cycle, with one or two other simulations on the machine).
-`make test` runs `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`),
-then `signoff run signoff/okemod.toml` on the kit as installed, then `make modulator` (the CI subset of
-whole-modulator runs on the stand-in kit, eight at a time, about 1 h 37 min in all on a shared machine), and prints `signoff/pending`. It fails when
-the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
+`make sine` builds the stand-in kit in build/kit and runs the sine on one core for three and a half to
+five hours (3 h 23 min with one or two other simulations on the machine, 4 h 42 min with the cores
+shared by about ten). `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
+`N passed, N failed`), then `signoff run signoff/okemod.toml` on the kit as installed, then `make
+modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time, about 1 h 37 min
+in all), and prints `signoff/pending`. It fails when the official run ends SIGNOFF FAIL or when a
+stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
