@@ -4,7 +4,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 KIT := $(abspath $(BUILD)/kit)
 
-.PHONY: all unit test signoff pending kit sine lock clean modulator modulator-full
+.PHONY: all unit test signoff pending kit sine lock clean modulator modulator-full layout drc-magic layout-png
 
 all: sine
 
@@ -14,8 +14,33 @@ unit:
 lock:
 	$(SIGNOFF) lock
 
+# drawn first integrator: the two leaves, then the parent that abuts them
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/int1.gds
+
+$(LAYOUT)/ota1.gds: layout/ota1.tcl
+	$(MAGIC) layout/ota1.tcl
+
+$(LAYOUT)/int1sc.gds: layout/int1sc.tcl
+	$(MAGIC) layout/int1sc.tcl
+
+$(LAYOUT)/int1.gds: layout/int1.tcl $(LAYOUT)/ota1.gds $(LAYOUT)/int1sc.gds
+	$(MAGIC) layout/int1.tcl
+
+# magic's own full rule deck on int1, any error fails
+drc-magic: layout
+	@$(MAGIC) layout/drc.tcl > $(LAYOUT)/drc.log 2>&1 || { cat $(LAYOUT)/drc.log; exit 1; }
+	@grep -q '^magic drc errors: 0$$' $(LAYOUT)/drc.log || { cat $(LAYOUT)/drc.log; exit 1; }
+	@grep '^magic drc errors' $(LAYOUT)/drc.log
+
+layout-png: layout
+	tclsh scripts/plot_layout.tcl $(LAYOUT)/int1.mag doc/int1_layout.png \
+		"Okemod first integrator int1 (int1sc left, ota1 right), drawn layout\\nmake layout (layout/int1.tcl)"
+
 # the whole sign-off, every configuration in signoff/, on the kit as installed
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -27,7 +52,7 @@ pending:
 	@cat signoff/pending
 
 # the official run, then the whole-modulator rows on the stand-in kit
-test: unit
+test: unit drc-magic
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory modulator || status=1; fi; \

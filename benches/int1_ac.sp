@@ -11,7 +11,7 @@ vrn rn 0 dc 0.75 ac 0.5 180
 rrn rn vrefn 10
 vcms cs 0 1.5
 rcms cs vcm 10
-iota ibias 0 1u
+iota ibias 0 1.25u
 
 * input at common mode, normal conversion
 vin vi 0 1.5

@@ -97,7 +97,10 @@ while group < 8
     alter $line dc = $&level
     let bit = bit + 1
   end
-  dc vindex 0 14 1
+  * A group's first operating point can fall back to a transient one that has not
+  * settled, while the next point, solved from a neighbour, is right. So each
+  * sweep starts one point early on the same code and that point is not read.
+  dc vindex -1 14 1
   set sweeps = ( $sweeps $curplot )
   let group = group + 1
 end
@@ -109,11 +112,11 @@ let sorted = vector(64)
 let seen = vector(64) * 0
 foreach sweep $sweeps
   let points = length({$sweep}.v(index))
-  if points < 15
-    echo trim: sweep $sweep stopped after $&points of 15 points
+  if points < 16
+    echo trim: sweep $sweep stopped after $&points of 16 points
     let good = 0
   end
-  let k = 0
+  let k = 1
   while k < points
     let code = 0
     let weight = 1

@@ -45,6 +45,8 @@ xo1a c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
 xo1b c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
 xo1c c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
 xo1d c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
+* a fifth unit, 1.25 ua, keeps ota1's loop unity gain above 3 mhz with the drawn wiring
+xo1e c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
 xc1 ib1 vcasc c1 vss sg13_hv_nmos w=2u l=1u
 xo2a c2 ng vss vss sg13_hv_nmos w=0.5u l=20u
 xo2b c2 ng vss vss sg13_hv_nmos w=0.5u l=20u

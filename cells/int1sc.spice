@@ -26,14 +26,32 @@ xnrhp vrefp sp botp vss sg13_hv_nmos w=2u l=0.45u ng=1
 xprhp vrefp spb botp vdda sg13_hv_pmos w=6u l=0.45u ng=1
 xnrlp vrefn sn botp vss sg13_hv_nmos w=2u l=0.45u ng=1
 xprlp vrefn snb botp vdda sg13_hv_pmos w=6u l=0.45u ng=1
-* cs1, kt/c sets 1 pf
-xcsp topp botp cap_cmim w=25.77u l=25.77u
+* cs1, kt/c sets 1 pf: five 0.2 pf units of the common array
+xcsp1 topp botp cap_cmim w=11.49u l=11.49u
+xcsp2 topp botp cap_cmim w=11.49u l=11.49u
+xcsp3 topp botp cap_cmim w=11.49u l=11.49u
+xcsp4 topp botp cap_cmim w=11.49u l=11.49u
+xcsp5 topp botp cap_cmim w=11.49u l=11.49u
 xntcmp topp p1e vcm vss sg13_hv_nmos w=2u l=0.45u ng=1
 xptcmp topp p1eb vcm vdda sg13_hv_pmos w=6u l=0.45u ng=1
 xntintp topp p2e gn vss sg13_hv_nmos w=2u l=0.45u ng=1
 xptintp topp p2eb gn vdda sg13_hv_pmos w=6u l=0.45u ng=1
-* ci1 for c1 = 1/3
-xcip gn outp cap_cmim w=44.67u l=44.67u
+* ci1 for c1 = 1/3: fifteen units
+xcip1 gn outp cap_cmim w=11.49u l=11.49u
+xcip2 gn outp cap_cmim w=11.49u l=11.49u
+xcip3 gn outp cap_cmim w=11.49u l=11.49u
+xcip4 gn outp cap_cmim w=11.49u l=11.49u
+xcip5 gn outp cap_cmim w=11.49u l=11.49u
+xcip6 gn outp cap_cmim w=11.49u l=11.49u
+xcip7 gn outp cap_cmim w=11.49u l=11.49u
+xcip8 gn outp cap_cmim w=11.49u l=11.49u
+xcip9 gn outp cap_cmim w=11.49u l=11.49u
+xcip10 gn outp cap_cmim w=11.49u l=11.49u
+xcip11 gn outp cap_cmim w=11.49u l=11.49u
+xcip12 gn outp cap_cmim w=11.49u l=11.49u
+xcip13 gn outp cap_cmim w=11.49u l=11.49u
+xcip14 gn outp cap_cmim w=11.49u l=11.49u
+xcip15 gn outp cap_cmim w=11.49u l=11.49u
 
 * vinn branch, its top plate feeds the opposite amplifier input
 xninn vinn calb muxn vss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -46,14 +64,32 @@ xnrhn vrefn sp botn vss sg13_hv_nmos w=2u l=0.45u ng=1
 xprhn vrefn spb botn vdda sg13_hv_pmos w=6u l=0.45u ng=1
 xnrln vrefp sn botn vss sg13_hv_nmos w=2u l=0.45u ng=1
 xprln vrefp snb botn vdda sg13_hv_pmos w=6u l=0.45u ng=1
-* cs1, kt/c sets 1 pf
-xcsn topn botn cap_cmim w=25.77u l=25.77u
+* cs1, kt/c sets 1 pf: five 0.2 pf units of the common array
+xcsn1 topn botn cap_cmim w=11.49u l=11.49u
+xcsn2 topn botn cap_cmim w=11.49u l=11.49u
+xcsn3 topn botn cap_cmim w=11.49u l=11.49u
+xcsn4 topn botn cap_cmim w=11.49u l=11.49u
+xcsn5 topn botn cap_cmim w=11.49u l=11.49u
 xntcmn topn p1e vcm vss sg13_hv_nmos w=2u l=0.45u ng=1
 xptcmn topn p1eb vcm vdda sg13_hv_pmos w=6u l=0.45u ng=1
 xntintn topn p2e gp vss sg13_hv_nmos w=2u l=0.45u ng=1
 xptintn topn p2eb gp vdda sg13_hv_pmos w=6u l=0.45u ng=1
-* ci1 for c1 = 1/3
-xcin gp outn cap_cmim w=44.67u l=44.67u
+* ci1 for c1 = 1/3: fifteen units
+xcin1 gp outn cap_cmim w=11.49u l=11.49u
+xcin2 gp outn cap_cmim w=11.49u l=11.49u
+xcin3 gp outn cap_cmim w=11.49u l=11.49u
+xcin4 gp outn cap_cmim w=11.49u l=11.49u
+xcin5 gp outn cap_cmim w=11.49u l=11.49u
+xcin6 gp outn cap_cmim w=11.49u l=11.49u
+xcin7 gp outn cap_cmim w=11.49u l=11.49u
+xcin8 gp outn cap_cmim w=11.49u l=11.49u
+xcin9 gp outn cap_cmim w=11.49u l=11.49u
+xcin10 gp outn cap_cmim w=11.49u l=11.49u
+xcin11 gp outn cap_cmim w=11.49u l=11.49u
+xcin12 gp outn cap_cmim w=11.49u l=11.49u
+xcin13 gp outn cap_cmim w=11.49u l=11.49u
+xcin14 gp outn cap_cmim w=11.49u l=11.49u
+xcin15 gp outn cap_cmim w=11.49u l=11.49u
 
 * switched-capacitor common-mode feedback, 0.2 pf units
 * 1u/3u gates stay under 4 kohm at slow_cold
@@ -94,12 +130,4 @@ xpcmbnv vcm p1b cmbnl vdda sg13_hv_pmos w=3u l=0.45u ng=1
 xncmbnb cmbnr p1 vcmb vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpcmbnb cmbnr p1b vcmb vdda sg13_hv_pmos w=3u l=0.45u ng=1
 
-* estimated wiring
-cwgp gp vss 5f
-cwgn gn vss 5f
-cwtopp topp vss 5f
-cwtopn topn vss 5f
-cwbotp botp vss 10f
-cwbotn botn vss 10f
-cwcmfb cmfb vss 5f
 .ends

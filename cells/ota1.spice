@@ -39,10 +39,4 @@ xmpn outn pdn vdda vdda sg13_hv_pmos w=2u l=2u ng=2
 * replica of the common-mode device at its nominal current
 xmrref vcmb ibias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 xmrep vcmb vcmb vss vss sg13_hv_nmos w=4.2u l=8u ng=4
-
-* estimated wiring
-cwmirp mirp vss 5f
-cwmirn mirn vss 5f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
 .ends

@@ -193,6 +193,39 @@ the 20 offset samples of 16 + 32 cycles 25 min 1 s. The whole sine at tt took ab
 The trim path (trimdac, the six trim up-shifters and trimref) holds a third of the devices and never switches, and the clock generator another 14%, so they are the levers for the
 next step.
 
+Share of the trim path in the run time
+--------------------------------------
+
+The power bench (16 + 32 cycles after the 10 us ramp) was run at tt on the stand-in kit, from the
+deck that `PDK_ROOT=build/kit signoff sim signoff/okemod.toml power --corner tt` wrote for commit
+8c23c6f, once as written and three times with parts of the static trim path cut out of a scratch copy
+(a diagnostic only, each run on one core with up to three other simulations on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Wall time
+   * - as drawn, 537 MOS
+     - 396 s
+   * - trimdac removed (99 MOS)
+     - 305 s
+   * - six trim up-shifters removed (72 MOS), code lines held at the rails
+     - 350 s
+   * - trimdac, trimref and the six trim up-shifters removed
+     - 241 s
+
+The time follows the device count, because device evaluation dominates, and the static trim path
+costs about 40% of every whole-modulator run.
+
+A switch tree on t5 to t3 in place of the thermometer decoder of the trimdac (57 MOS in place of 99)
+failed the trim bench: with the code lines of a group set, some series switch nodes are held only by
+off devices, and the group's operating point failed at 85 C in 7 of 20 samples (9 of 20 with a
+nodeset on every switch node). The decoder stays, since each of its unary switches connects its source
+to a mirror node at every code. The cheaper levers that
+remain are fewer devices in the trim up-shifters and a trim bench that starts each group from the
+previous group's solution.
+
 Stand-in runs on the first circuit
 ----------------------------------
 
@@ -308,8 +341,8 @@ error, and every judged row was met.
      - 1.90 mV (-4.70 to 2.51 mV)
    * - dc, density error
      - 0.078, 0.156, 0.195, 0.039 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
-     - 0.078, 0.156 and 0.039% at -0.9, -0.45 and 0.45 V
-     - 0.039% at 0.45 V
+     - 0.078, 0.156, 0, 0.039 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.117, 0.039, 0, 0.039 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
    * - power
      - 69.65 uW
      - 45.34 uW
@@ -320,9 +353,10 @@ error, and every judged row was met.
      - 14.07 mV
 
 The held x1 moved by at most 0.12 mV at tt and 0.36 mV at the other corners in offset, power and
-trim_sign, and by 1.54 mV in dc at slow_cold and 0.45 V. The largest move of all runs, 12.65 mV (row at most 30 mV), came in dc at slow_cold and
--0.9 V, where the slow amplifier is still settling the full-scale step at the end of p2. In dc, x1
-reached at most 0.82 V and x2 at most 0.55 V (rows 1.5 and 1.0 V). A dc run of 16 + 512 cycles took
+trim_sign. In dc it moved by 1.54 mV at slow_cold and 0.45 V, 12.65 mV at slow_cold and -0.9 V, and
+19.60 mV at slow_cold and 0.9 V, the largest move of all runs (row at most 30 mV), where the slow
+amplifier is still settling the full-scale step at the end of p2. At fast_hot it stayed under
+0.04 mV. In dc, x1 reached at most 0.82 V and x2 at most 0.61 V (rows 1.5 and 1.0 V). A dc run of 16 + 512 cycles took
 4,927 to 5,249 s, about 9.3 to 9.9 s per cycle under that load. The 20 offset samples of a corner took
 60 to 63 min on two cores, power 350 to 415 s and trim_sign 702 to 776 s.
 
@@ -334,11 +368,22 @@ completed runs, which signoff judged as met on every row.
 The transistor sine of this circuit (`make sine` on commit 3a987cb) took 4 h 41 min 48 s on a shared
 core and gave 80.34 dB at -6 dBFS (row at least 65 dB), with no wrong decision, no bitstream error and
 a held x1 moving by at most 0.089 mV. That is 4.5 dB below the first circuit's 84.84 dB on the same
-record. The cause is not yet found. doc/sine_spectrum.png now shows this run.
+record. doc/sine_spectrum.png now shows this run.
 
-Not run in this sweep: dc at 0 and 0.9 V at slow_cold and at -0.9, -0.45, 0 and 0.9 V at fast_hot. They
-were started and stopped after a few minutes, to leave the cores to the sine and to CI within the
-day, and run with the next sweep.
+One record of 2,048 cycles does not resolve that difference. The ideal loop on the same record and
+tone (`tclsh scripts/sine_spread.tcl`, the loop of lib/loop.tcl with its DFT) gives from 80.02 to
+89.33 dB when a static offset of up to 20 mV is added ahead of the decision or x1 starts up to 10 mV
+from zero, 52 loops in all. The quantization noise over the seven band bins beside the tone moves
+with the bit pattern, and any small change of the loop's state picks another pattern. Both
+transistor figures lie inside that spread, the spectrum shows no peak above the shaped noise at bins 4
+and 6 (500 and 750 Hz), and no decision or bitstream error occurred, so the 4.5 dB are not taken as a loss of the
+circuit. A finer comparison needs longer records, which is the model's part.
+
+The six dc runs that the first pass of this sweep left out (0 and 0.9 V at slow_cold, -0.9, -0.45, 0
+and 0.9 V at fast_hot) were made later on the same circuit, from a fresh clone of commit 8c23c6f,
+six at a time on the eight cores (`make -j6` on their build/modulator-full targets). They took 3,739
+to 4,175 s each, about 7.1 to 7.9 s per cycle, and met every judged row with no wrong decision and no
+bitstream error. With them the full sweep of this circuit is complete.
 
 Trap against gear
 -----------------
@@ -366,12 +411,139 @@ up-shifter's lv drain at 1.42 V (at most 1.5) at ss, -40 C and 3.6 V, the ota1 u
 least 3) and the clock non-overlap 16.5 ns (at least 10), both at ss, -40 C and 3.6 V. Nothing needed
 mending, so no crossing was added as a row.
 
+Drawn first integrator
+----------------------
+
+ota1 and int1sc are drawn by short Magic scripts (layout/ota1.tcl, layout/int1sc.tcl) from the kit's
+device generators, and layout/int1.tcl places them so that they abut in the parent int1: int1sc from
+the origin, ota1 at its right edge with the bottoms aligned. The joint carries gp, gn, outp, outn,
+cmfb, vcmb, vdda and vss as Metal2 stubs at the same heights on both sides, and within 3 um of the
+joint neither cell draws anything else, so the parent adds no wiring. `make layout` builds the three
+cells in build/layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - ota1
+     - 72.66 x 76.08 um
+     - input pair AABBBBAA on one diffusion in its own well on the tail, mirror diodes ABBAAB,
+       pull-up pairs and bleeders interdigitated, dummies at every row end, each signal track
+       between vss shields
+   * - int1sc
+     - 231.0 x 156.45 um
+     - Cs1, Ci1 and the four CMFB capacitors as 44 units of 0.2 pF in a 9 x 9 array with a dummy
+       ring and five inner dummies, Cs1 and Ci1 halves on common centroids, p and n wiring on
+       opposite sides of the quiet nets
+   * - int1
+     - 303.66 x 156.45 um
+     - the two leaves abutted
+
+The schematics lost their estimated wiring, and Cs1 and Ci1 became 5 and 15 repeated units per side
+(c1 = 1/3 exactly), so that LVS compares unit for unit. signoff/okemod.toml gives both leaves their
+layout keys, so every bench that holds them simulates the extracted netlists (capacitance only).
+signoff/int1.toml lists the parent alone, so its DRC, LVS and extraction cover the joint, and its one
+row, int1_ac, reads ota1's gain inside the extracted integrator. `make drc-magic` runs Magic's full
+rule deck on int1 flattened, because the generated device cells alone lack the wells and markers
+their parent draws, and fails on any error. The planted fault tests/faults/int1sc_unit_via.patch
+leaves one capacitor unit in each upper column group without its top-plate via, and lvs of int1
+catches it.
+
+`signoff run signoff/int1.toml` ends SIGNOFF PASS: the kit's KLayout DRC, LVS of the flattened
+parent, extraction, the fault caught, and int1_ota_gain at worst 69.56 dB (at least 60) at slow_cold
+and 85 C, over the three corners at -40 and 85 C, with a 1.25 uA ideal bias. `make drc-magic` prints
+'magic drc errors: 0'.
+
+Wiring of the drawn integrator
+------------------------------
+
+With both leaves extracted, ota1_ac missed its unity-gain row at slow_cold and -40 C with 2.66 MHz
+(at least 3 MHz), against 3.91 MHz on the schematic without wiring and 3.61 MHz with ota1 alone
+extracted (`signoff sim signoff/okemod.toml ota1_ac --corner slow_cold`). The bench breaks the loop at
+the amplifier inputs, and the p and n wires of int1sc ran side by side: 64 fF from outp to outn and
+55 fF from gp to gn, each counting twice per side in differential mode, besides about 65 fF from each
+to vss. Routing the halves on opposite sides of the quiet nets, the gp and gn buses 6 um apart and the
+top-plate lines of opposite halves at opposite ends cut the couplings to 23 fF (outputs), 24 fF
+(virtual grounds), 3 fF (top plates) and 7 fF (bottom plates), and gave 2.98 MHz. The rest follows
+the output load, mostly the array's own plates, so ota1's bias went from 1.0 to 1.25 uA (a fifth
+output unit in the bias) and the trim full scale from 0.7 to 0.81 uA (trimref's resistor from 1.07
+to 0.92 Mohm), which keeps the trim range and step where they were, since both scale with the trim
+current over ota1's gm. The same bench then gives 3.45 MHz, and the trim bench at tt a range of
+12.87 mV and a step of 0.469 mV over its 20 samples (`signoff sim signoff/okemod.toml trim --corner tt`).
+
+`signoff run signoff/okemod.toml` with both leaves extracted then ends SIGNOFF OPEN with 26 of 58 spec
+items passed (1,286 s on two cores): every block row is met at tt, slow_cold and fast_hot, with the
+worst ota1 unity gain 3.45 MHz (slow_cold, -40 C), phase margin 68.97 deg (fast_hot, 85 C), supply
+rejection at 1 kHz 65.94 dB over 20 samples (fast_hot, -40 C), trim range 12.83 mV and trim step
+0.470 mV, and the whole-modulator rows stop in the supply ramp as before.
+
+Trim bench group start
+----------------------
+
+With the drawn integrator the trim bench's sample 3 at slow_cold and 85 C read code 56 about 30 mV
+off its neighbours (trim_step 30.85 mV). The first operating point of that group of eight codes failed
+gmin and source stepping and fell back to a transient one that had not settled, while the next point,
+solved from its neighbour, was right. Each group's dc sweep now starts one point early on the same
+code, and that point is not read. The same corner then gives a step of at most 0.469 mV over its 20
+samples.
+
+Stand-in runs with the drawn first integrator
+---------------------------------------------
+
+The whole-modulator benches were run on the stand-in kit with ota1 and int1sc extracted, the ota1
+bias at 1.25 uA and the trim full scale at 0.81 uA, from a fresh clone of these sources, through the
+build/modulator-full targets of the Makefile (each `PDK_ROOT=build/kit signoff sim
+signoff/okemod.toml BENCH --corner CORNER [--at vin=V]` judged by scripts/modulator.tcl), six to eight
+simulations at a time on the eight cores. Every run made met every judged row, with no wrong decision
+and no bitstream error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - power
+     - 81.33 uW
+     - 53.08 uW
+     - 118.82 uW
+   * - trim_sign, code 16 to 48
+     - 14.96 mV
+     - 14.89 mV
+     - 15.07 mV
+   * - offset, 20 samples, sigma
+     - not run yet
+     - 1.88 mV
+     - 1.82 mV
+   * - dc, density error
+     - not run yet
+     - 0.078, 0.156, 0.195 and 0.078% at -0.9, -0.45, 0 and 0.9 V
+     - 0.117, 0.039, 0 and 0.078% at -0.9, -0.45, 0 and 0.9 V
+
+The power rose by 11.7 uW at tt with the larger ota1 bias and trim current. trim_sign rose by about
+7% against the all-schematic circuit, closer to its upper limit of 16 mV, because the extracted
+virtual-ground wiring (about 110 fF per side in differential mode against Cs1 of 1 pF) now adds to
+the charge that an amplifier offset moves each cycle, while the dc trim bench, which holds ota1 in a
+resistive loop, reads 12.87 mV of range as before. The larger bias also settles x1 faster at
+slow_cold: the held x1 moved by at most 2.15 mV in dc there (12.65 and 19.60 mV before). In dc, x1
+reached at most 0.78 V and x2 at most 0.68 V. A dc run of 16 + 512 cycles took 4,275 to 4,388 s at
+fast_hot and 4,727 to 4,792 s at slow_cold, about 8.1 to 9.1 s per cycle with eight simulations on
+the cores, 11 to 17% more than the all-schematic circuit under a similar load; power took 402 to
+427 s and trim_sign 816 to 847 s, and the 20 offset samples of a corner 2,642 to 2,766 s on three
+cores, and dc at 0 and 0.9 V at fast_hot, made last with fewer simulations beside them, 3,868 and
+3,695 s. Not run yet on this circuit: the sine, offset at tt, and dc at its five inputs at tt and at
+0.45 V at slow_cold and fast_hot.
+
 Sign-off status
 ---------------
 
 CI on a fresh clone of commit 71b505c beside the shared folder, with an empty HOME (`.ci/run`: `make
 unit`, `signoff run signoff/okemod.toml` on the kit as installed, then `make modulator` on the
 stand-in kit), took 1 h 36 min 53 s of wall time while the transistor sine ran beside it on a ninth process.
+The same CI on commit 8c23c6f passed in 5,747 s (1 h 35 min 47 s).
 The unit tests print 66 passed, 0 failed. The official run ends SIGNOFF OPEN with 26 of 58 spec items
 passed, the lock compared and the planted start-up fault caught; every block row is met at tt,
 slow_cold and fast_hot, and every whole-modulator run stops with 'timestep too small' in its supply
@@ -380,3 +552,12 @@ judged row in its 14 runs: dc runs of 16 + 512 cycles took 4,626 to 4,940 s, abo
 cycle with nine simulations on the eight cores, and set the CI time. The full sweep's wall time was
 about 2 h 36 min for the runs made (two make runs of 1 h 31 min and 1 h 5 min), with the sine and up to
 three other simulations beside it.
+
+With the drawn first integrator, `make test` also runs `make drc-magic` and `signoff run
+signoff/int1.toml`, which ends SIGNOFF PASS in about 2 min, and `signoff run signoff/okemod.toml` ends
+SIGNOFF OPEN with 26 of 58 spec items passed in 1,286 s on two cores. The sine and the rest of the
+full sweep have not been run on this state yet.
+A fresh-clone `.ci/run` of these sources with an empty HOME was started last. Within its first four
+minutes it printed 66 passed, 0 failed, 'magic drc errors: 0' and SIGNOFF PASS for int1. Its
+official run of signoff/okemod.toml and `make modulator` did not finish, so CI of this state is
+not yet done.

@@ -119,7 +119,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
        schematic.
      - medium
      - ota1 and int1sc are leaf cells that abut. The models configuration lists the leaves.
-     - not drawn yet, listed in signoff/pending
+     - ota1 and int1sc carry layout keys in signoff/okemod.toml, so ota1_ac, ota1_psrr, trim and every
+       other bench that holds them simulate the extracted netlists (design notes, Drawn first integrator)
    * - 15
      - With every whole-modulator row pending in the official run, only the stand-in can fail CI, and a
        subset without the sine misses a reference loading that pulls the SNDR below 65 dB.
@@ -150,7 +151,8 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - The leaf cells can pass DRC and LVS alone with crossed pins or a spacing fault across the abutment.
      - medium
      - An analog configuration lists the placed parent int1 alone, and Magic's DRC runs on int1 too.
-     - not drawn yet, listed in signoff/pending
+     - signoff/int1.toml (drc, lvs and pex of int1, int1_ac, the planted unit-via fault) and `make
+       drc-magic` on int1 flattened, both in `make test`
    * - 20
      - The comparator reset at the clk rise while p2 still gated the reference switches, so a glitch of the
        decision dumped up to a full reference step into integrator 1 (39.1 dB SNDR).
@@ -159,4 +161,6 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
        before p2 rises until after p2 and p2e fall. Every whole-modulator bench prints bs_errors and
        x1_hold_mv.
      - strobe_hold in clockgen_tr (0.70 ns at tt), the *_bs_errors and *_x1_hold rows, and the whole
-       sine at tt on the stand-in (84.84 dB, no bitstream error, x1 hold 0.094 mV)
+       sine at tt on the stand-in (84.84 dB on the first circuit and 80.34 dB with the latch hold load, no
+       bitstream error, x1 hold under 0.1 mV, both inside the 80.0 to 89.3 dB that the ideal loop gives on
+       the same record under small offsets, `tclsh scripts/sine_spread.tcl`)

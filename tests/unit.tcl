@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib dft.tcl]
 source [file join $root lib bitstream.tcl]
 source [file join $root lib verdict.tcl]
+source [file join $root lib loop.tcl]
 
 set passed 0
 set failed 0
@@ -42,24 +43,6 @@ proc tones {count spec} {
         lappend samples $x
     }
     return $samples
-}
-
-# ideal second-order modulator of the plan's loop, states in volts
-proc ideal_modulator {inputs} {
-    set x1 0.0
-    set x2 0.0
-    set bits {}
-    set x1_trace {}
-    foreach u $inputs {
-        lappend x1_trace $x1
-        set y [expr {$u + 6.0 * $x1 + 6.0 * $x2}]
-        set v [expr {$y >= 0 ? 1 : -1}]
-        lappend bits [expr {$v > 0 ? 1 : 0}]
-        set x2 [expr {$x2 + 0.5 * $x1}]
-        set x1 [expr {$x1 + ($u - 1.5 * $v) / 3.0}]
-    }
-    lappend x1_trace $x1
-    return [list $bits $x1_trace]
 }
 
 # dft: one interfering tone 40 dB down
@@ -117,7 +100,7 @@ set sine {}
 for {set n 0} {$n < 4160} {incr n} {
     lappend sine [expr {0.75 * sin(2.0 * $pi * 5 * ($n - 64) / 4096.0)}]
 }
-set ideal_bits [lrange [lindex [ideal_modulator $sine] 0] 64 end]
+set ideal_bits [lrange [lindex [::loop::ideal $sine] 0] 64 end]
 expect dft_ideal_modulator {::dft::sndr [::bitstream::bipolar $ideal_bits] 5 2 16} {$result > 80.0}
 
 # dft: the same loop on the sine's record, 32 + 2048 cycles with the tone at bin 2
@@ -125,7 +108,7 @@ set sine {}
 for {set n 0} {$n < 2080} {incr n} {
     lappend sine [expr {0.75 * sin(2.0 * $pi * 2 * ($n - 32) / 2048.0)}]
 }
-set ideal_bits [lrange [lindex [ideal_modulator $sine] 0] 32 end]
+set ideal_bits [lrange [lindex [::loop::ideal $sine] 0] 32 end]
 expect dft_ideal_sine_record {::dft::sndr [::bitstream::bipolar $ideal_bits] 2 1 8} {$result > 80.0}
 
 # bitstream: density and levels
@@ -137,13 +120,13 @@ expect_error decisions_undecided {::bitstream::decisions {1.19 0.6} 1.2} {*neith
 
 # bitstream: charge balance recovers a small DC input exactly, with its sign
 foreach u {0.0123 -0.0071} {
-    lassign [ideal_modulator [lrepeat 96 $u]] bits x1
+    lassign [::loop::ideal [lrepeat 96 $u]] bits x1
     expect incremental_$u {::bitstream::incremental_input [lrange $bits 32 end] [lindex $x1 32] [lindex $x1 96] [expr {1.0 / 3.0}] 1.5} \
         "abs(\$result - $u) < 1e-9"
 }
 
 # bitstream: the raw count alone is off by up to a state step over the record
-lassign [ideal_modulator [lrepeat 96 0.0123]] bits x1
+lassign [::loop::ideal [lrepeat 96 0.0123]] bits x1
 expect incremental_needs_x1 {expr {1.5 * (2.0 * [::bitstream::density [lrange $bits 32 end]] - 1.0)}} {abs($result - 0.0123) > 1e-4}
 
 # bitstream: known sample picking and bad tables

@@ -22,24 +22,25 @@ offset that a trim-search state machine sets on the tester.
 
 ## Results
 
-Every figure comes from the transistor-level schematic (no layout yet), at the tt corner. Block rows
-come from `signoff sim signoff/okemod.toml BENCH --corner tt` on the kit as installed, run at -40 C and
-85 C where the row asks, and give the worse value. Rows under mismatch give the worst of their samples.
+The first integrator (ota1 and int1sc) is drawn, and every bench that holds it simulates its extracted
+layout (capacitance only). Every other block is simulated from its schematic. Block rows come from
+`signoff sim signoff/okemod.toml BENCH --corner tt` on the kit as installed, run at -40 C and 85 C where
+the row asks, and give the worse value. Rows under mismatch give the worst of their samples.
 
 | Row | Bench | Limit | tt |
 |---|---|---|---|
-| ota1_dc_gain | ota1_ac | at least 60 dB | 70.5 dB |
-| ota1_unity_gain | ota1_ac | at least 3 MHz | 4.69 MHz |
-| ota1_phase_margin | ota1_ac | at least 55 deg | 75.2 deg |
-| ota1_cm_phase_margin | ota1_ac | at least 45 deg | 94.8 deg |
-| ota1_psrr_1k | ota1_psrr, 20 samples | at least 55 dB | 75.2 dB |
-| ota1_psrr_100k (stretch) | ota1_psrr, 20 samples | at least 40 dB | 70.5 dB |
+| ota1_dc_gain | ota1_ac, extracted | at least 60 dB | 70.3 dB |
+| ota1_unity_gain | ota1_ac, extracted | at least 3 MHz | 4.09 MHz |
+| ota1_phase_margin | ota1_ac, extracted | at least 55 deg | 70.6 deg |
+| ota1_cm_phase_margin | ota1_ac, extracted | at least 45 deg | 96.1 deg |
+| ota1_psrr_1k | ota1_psrr, 20 samples, extracted | at least 55 dB | 67.4 dB |
+| ota1_psrr_100k (stretch) | ota1_psrr, 20 samples, extracted | at least 40 dB | 67.9 dB |
 | ota2_phase_margin | ota2_ac | at least 55 deg | 79.9 deg |
 | ota2_cm_phase_margin | ota2_ac | at least 45 deg | 98.7 deg |
-| trimref_phase_margin | trimref_ac | at least 55 deg | 77.1 deg |
-| bias_startup | startup | at most 50 us | 9.86 us |
-| trim_range | trim, 20 samples | at least 12 mV | 13.05 mV |
-| trim_step | trim, 20 samples | at most 0.5 mV | 0.476 mV |
+| trimref_phase_margin | trimref_ac | at least 55 deg | 77.3 deg |
+| bias_startup | startup | at most 50 us | 9.89 us |
+| trim_range | trim, 20 samples, extracted ota1 | at least 12 mV | 12.87 mV |
+| trim_step | trim, 20 samples, extracted ota1 | at most 0.5 mV | 0.469 mV |
 
 The kit's compiled PSP model has no Newton voltage limiting, and no whole-modulator transient converges
 with it. The whole-modulator rows are therefore judged on a stand-in kit, equal to the installed kit
@@ -47,31 +48,41 @@ except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make
 `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner CORNER` (`make modulator` for the CI
 subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
 `signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
-errors, the drift of a held x1 and the state swings. Figures below are from `make modulator-full` on the
-schematic, and the sine from `make sine` at tt.
+errors, the drift of a held x1 and the state swings. Figures below are from `make modulator-full` and the
+sine from `make sine` at tt, on the all-schematic circuit of commits 3a987cb to 8c23c6f, before the first integrator
+was drawn. The runs made so far with the drawn first integrator (power and trim_sign at every
+corner, offset at slow_cold and fast_hot, and dc at four inputs at slow_cold and fast_hot, all met) are listed in the design notes, section Stand-in runs with
+the drawn first integrator, and the sine has not been run on it yet.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB | | |
 | total_power | power | at most 260 uW | 69.65 uW | 45.34 uW | 102.0 uW |
-| dc_transfer | dc, 512 cycles, worst input run | at most 1% | 0.195% (five inputs) | 0.156% (three inputs) | 0.039% (0.45 V) |
+| dc_transfer | dc, 512 cycles, worst of five inputs | at most 1% | 0.195% | 0.156% | 0.117% |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.02 mV | 14.08 mV | 14.07 mV |
 | offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV | 1.98 mV | 1.90 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | 0.12 mV | 12.65 mV | 0.063 mV |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.12 mV | 19.60 mV | 0.063 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
 stand-in kit): the transistor-level schematic at tt, SNDR 80.34 dB in the 1 kHz band.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
-The model, the trim-search logic, the first-integrator layout and the datasheet are not built yet. They
-and every other open row are listed in `signoff/pending`.
+The drawn first integrator, int1, is ota1 (right) abutting int1sc (left), 303.66 by 156.45 um. It
+is built by `make layout` and judged whole by `signoff run signoff/int1.toml` (DRC, LVS, extraction and
+ota1's gain inside it, worst 69.56 dB against at least 60 dB), and `make drc-magic` runs Magic's own
+rule deck on it.
+
+![Drawn first integrator](doc/int1_layout.png)
+
+The model, the trim-search logic and the datasheet are not built yet. They and every other open row
+are listed in `signoff/pending`.
 
 ## Set-up
 
 Two commands, from a clone that sits beside the project's `shared` folder, on a machine with ngspice 45,
-openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
+openvaf, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
 
     apt-get install -y tcl make patch gnuplot-nox && make sine   # transistor-level sine at tt, SNDR and build/sine_spectrum.png
     .ci/run                                                      # installs what it uses, then runs `make test`
@@ -79,7 +90,8 @@ openvaf, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signoff` tool:
 `make sine` builds the stand-in kit in build/kit and runs the sine on one core for three and a half to
 five hours (3 h 23 min with one or two other simulations on the machine, 4 h 42 min with the cores
 shared by about ten). `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
-`N passed, N failed`), then `signoff run signoff/okemod.toml` on the kit as installed, then `make
+`N passed, N failed`) and `make drc-magic`, then `signoff run` on signoff/okemod.toml and
+signoff/int1.toml on the kit as installed, then `make
 modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time, about 1 h 37 min
 in all), and prints `signoff/pending`. It fails when the official run ends SIGNOFF FAIL or when a
 stand-in run misses a judged row.
@@ -92,11 +104,12 @@ item is listed in `signoff/pending`, with its reason and best figure.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit per block, and the top level okemod |
+| cells | one SPICE subcircuit per block, the top level okemod and the drawn parent int1 |
+| layout | Magic scripts of the drawn cells ota1, int1sc and int1, and the Magic DRC run |
 | benches | ngspice decks, one per bench, and Tcl scripts that read their waveforms |
-| lib | the Hann-windowed DFT, the bitstream reader and the reader of signoff's verdicts, in Tcl |
+| lib | the Hann-windowed DFT, the bitstream reader, the reader of signoff's verdicts and the ideal loop, in Tcl |
 | kit | the Newton-limiting patch of the stand-in kit's PSP |
 | tests | unit tests of lib with their inputs in tests/cases, and planted faults in tests/faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | design review table, design notes and plots |
-| scripts | the stand-in kit, the stand-in runs of `make modulator` and plotting |
+| scripts | the stand-in kit, the stand-in runs of `make modulator`, plotting and the sine spread study |
