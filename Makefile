@@ -66,11 +66,11 @@ $(BUILD)/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi: kit/psp103_limit.pat
 	tclsh scripts/kit.tcl $(PDK_ROOT) kit/psp103_limit.patch $(BUILD)
 
 # transistor-level sine at tt on the stand-in kit, its SNDR and spectrum
-sine: kit
+sine: kit layout
 	PDK_ROOT=$(KIT) $(SIGNOFF) sim $(CONFIG) sine --corner tt --out $(BUILD)/sine
 	tclsh scripts/plot_spectrum.tcl $(BUILD)/sine/spec/sine/tt/spectrum.txt $(BUILD)/sine/spec/sine/tt/post.log \
 		$(BUILD)/sine_spectrum.png \
-		"Okemod transistor-level schematic on the stand-in kit, tt corner\\n$(SIGNOFF) sim $(CONFIG) sine --corner tt (make sine)"
+		"Okemod on the stand-in kit, tt corner: ota1 and int1sc extracted from layout, other blocks schematic\\n$(SIGNOFF) sim $(CONFIG) sine --corner tt (make sine)"
 	@grep -E '^(sndr_db|sndr_applied_db|decision_errors|bs_errors|x1_hold_mv) =' $(BUILD)/sine/spec/sine/tt/post.log
 
 # whole-modulator rows on the stand-in kit, each run judged by its signoff sim verdicts
@@ -86,12 +86,12 @@ MODULATOR_FULL := $(foreach corner,$(CORNERS),$(foreach vin,$(DC_INPUTS),dc@$(co
 OFFSET_CORES := 2
 JOBS ?= 8
 
-modulator: kit
+modulator: kit layout
 	@rm -rf $(MODULATOR)
 	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix $(MODULATOR)/,$(addsuffix .ok,$(MODULATOR_CI)))
 	@echo "make modulator: $(words $(MODULATOR_CI)) runs met"
 
-modulator-full: kit
+modulator-full: kit layout
 	@rm -rf $(MODULATOR)-full
 	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix $(MODULATOR)-full/,$(addsuffix .ok,$(MODULATOR_FULL)))
 	@echo "make modulator-full: $(words $(MODULATOR_FULL)) runs met"
