@@ -193,6 +193,17 @@ the 20 offset samples of 16 + 32 cycles 25 min 1 s. The whole sine at tt took ab
 The trim path (trimdac, the six trim up-shifters and trimref) holds a third of the devices and never switches, and the clock generator another 14%, so they are the levers for the
 next step.
 
+With the drawn first integrator (ota1 and int1sc extracted, commit 10b22c1) the cost was measured as
+the target asks: the power deck that `PDK_ROOT=build/kit signoff sim signoff/okemod.toml power
+--corner C` writes was run by hand with ngspice on one core, once with 16 + 4 cycles and once with
+16 + 24 cycles after the 10 us ramp, and the difference of the two wall times divided by 20. With
+the sine and three other such runs on the eight cores, the 20 cycles after settling took 190 s at tt
+(173 s and 362 s for the two lengths), 9.5 s per cycle, and 157 s at slow_cold (220 s and 377 s),
+7.8 s per cycle. The extracted netlists bring 625 parasitic capacitors (537 in int1sc, 88 in ota1)
+in place of a few estimated wire loads, and the cost rose from about 6 s per cycle on the
+all-schematic circuit; the target of 3 s per cycle is
+missed by a factor of about three at tt.
+
 Share of the trim path in the run time
 --------------------------------------
 
@@ -493,11 +504,15 @@ Stand-in runs with the drawn first integrator
 ---------------------------------------------
 
 The whole-modulator benches were run on the stand-in kit with ota1 and int1sc extracted, the ota1
-bias at 1.25 uA and the trim full scale at 0.81 uA, from a fresh clone of these sources, through the
-build/modulator-full targets of the Makefile (each `PDK_ROOT=build/kit signoff sim
-signoff/okemod.toml BENCH --corner CORNER [--at vin=V]` judged by scripts/modulator.tcl), six to eight
-simulations at a time on the eight cores. Every run made met every judged row, with no wrong decision
-and no bitstream error.
+bias at 1.25 uA and the trim full scale at 0.81 uA, each as `PDK_ROOT=build/kit signoff sim
+signoff/okemod.toml BENCH --corner CORNER [--at vin=V]` judged by scripts/modulator.tcl. Power and
+trim_sign at every corner, offset at slow_cold and fast_hot and dc at four inputs at slow_cold and
+fast_hot came from the build/modulator-full targets of the Makefile on a fresh clone of commit
+7f649f0's sources, six to eight simulations at a time; offset at tt, dc at the five inputs at tt and
+dc at 0.45 V at slow_cold and fast_hot came from `make modulator` in the fresh-clone CI of commit
+10b22c1 (section Sign-off status), which also repeated power and trim_sign at every corner with the
+same figures. Together these are the full sweep. Every run met every judged row, with no wrong
+decision and no bitstream error.
 
 .. list-table::
    :header-rows: 1
@@ -515,27 +530,33 @@ and no bitstream error.
      - 14.89 mV
      - 15.07 mV
    * - offset, 20 samples, sigma
-     - not run yet
+     - 1.82 mV
      - 1.88 mV
      - 1.82 mV
-   * - dc, density error
-     - not run yet
-     - 0.078, 0.156, 0.195 and 0.078% at -0.9, -0.45, 0 and 0.9 V
-     - 0.117, 0.039, 0 and 0.078% at -0.9, -0.45, 0 and 0.9 V
+   * - dc, density error at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.078, 0.039, 0, 0.156 and 0.078%
+     - 0.078, 0.156, 0.195, 0.039 and 0.078%
+     - 0.117, 0.039, 0, 0.039 and 0.078%
 
 The power rose by 11.7 uW at tt with the larger ota1 bias and trim current. trim_sign rose by about
 7% against the all-schematic circuit, closer to its upper limit of 16 mV, because the extracted
 virtual-ground wiring (about 110 fF per side in differential mode against Cs1 of 1 pF) now adds to
 the charge that an amplifier offset moves each cycle, while the dc trim bench, which holds ota1 in a
 resistive loop, reads 12.87 mV of range as before. The larger bias also settles x1 faster at
-slow_cold: the held x1 moved by at most 2.15 mV in dc there (12.65 and 19.60 mV before). In dc, x1
-reached at most 0.78 V and x2 at most 0.68 V. A dc run of 16 + 512 cycles took 4,275 to 4,388 s at
-fast_hot and 4,727 to 4,792 s at slow_cold, about 8.1 to 9.1 s per cycle with eight simulations on
-the cores, 11 to 17% more than the all-schematic circuit under a similar load; power took 402 to
-427 s and trim_sign 816 to 847 s, and the 20 offset samples of a corner 2,642 to 2,766 s on three
-cores, and dc at 0 and 0.9 V at fast_hot, made last with fewer simulations beside them, 3,868 and
-3,695 s. Not run yet on this circuit: the sine, offset at tt, and dc at its five inputs at tt and at
-0.45 V at slow_cold and fast_hot.
+slow_cold: the held x1 moved by at most 2.15 mV (dc at -0.9 V) and 1.25 mV (dc at 0.9 V) there,
+against 12.65 and 19.60 mV before, and by at most 0.64 mV in every other run. In dc, x1 reached at most 0.83 V (tt, 0 V) and x2 at most 0.68 V.
+
+Run times: a dc run of 16 + 512 cycles took 4,275 to 4,388 s at fast_hot and 4,727 to 4,792 s at
+slow_cold with eight simulations on the cores, about 8.1 to 9.1 s per cycle, 11 to 17% more than the
+all-schematic circuit under a similar load, and 5,395 to 5,829 s in CI with the sine beside it (ten
+simulations on eight cores); power took 402 to 477 s and trim_sign 796 to 861 s; the 20 offset samples
+of a corner took 2,642 to 2,766 s on three cores and 5,467 s on two cores in CI. The full sweep was
+made in several make runs, not one, so there is no single wall time for it; its longest run, dc at
+slow_cold, sets a lower bound of about 1 h 20 min on eight cores.
+
+The sine on this circuit (`make sine` on commit 10b22c1, one core, at tt) was started beside the CI
+of the section Sign-off status and had not finished when this record was written, so sine_sndr on
+the drawn circuit is not judged yet; its last figure, 80.34 dB, is from the all-schematic circuit.
 
 Sign-off status
 ---------------
@@ -554,10 +575,11 @@ about 2 h 36 min for the runs made (two make runs of 1 h 31 min and 1 h 5 min), 
 three other simulations beside it.
 
 With the drawn first integrator, `make test` also runs `make drc-magic` and `signoff run
-signoff/int1.toml`, which ends SIGNOFF PASS in about 2 min, and `signoff run signoff/okemod.toml` ends
-SIGNOFF OPEN with 26 of 58 spec items passed in 1,286 s on two cores. The sine and the rest of the
-full sweep have not been run on this state yet.
-A fresh-clone `.ci/run` of these sources with an empty HOME was started last. Within its first four
-minutes it printed 66 passed, 0 failed, 'magic drc errors: 0' and SIGNOFF PASS for int1. Its
-official run of signoff/okemod.toml and `make modulator` did not finish, so CI of this state is
-not yet done.
+signoff/int1.toml`. CI on a fresh clone of commit 10b22c1 beside the shared folder, with an empty HOME,
+passed in 6,719 s (1 h 51 min 59 s) of wall time, with the transistor sine running beside it on one
+more core, so ten simulations shared the eight cores while `make modulator` ran. It printed 66 passed,
+0 failed, 'magic drc errors: 0' and SIGNOFF PASS for int1 (drc, lvs, pex, int1_ac and the planted
+unit-via fault) within its first minute; the official run of signoff/okemod.toml, on the extracted
+ota1 and int1sc, ended SIGNOFF OPEN with 26 of 58 spec items passed, the lock compared and the
+start-up fault caught, about 6 min after that; `make modulator` then met every judged row in its 14
+runs in 1 h 46 min, set by dc at slow_cold and 0.45 V (5,829 s) and trim_sign after the dc runs.

@@ -112,8 +112,9 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
        the model, and a target of 3 s per cycle from fewer devices in the static trim path and the clock
        generator.
-     - seconds per cycle and CI time in the design notes. At about 5.9 s per cycle on gear alone and 9.3
-       to 9.9 s with the cores shared, the target is not met yet.
+     - seconds per cycle and CI time in the design notes. With the extracted first integrator, 9.5 s per
+       cycle at tt and 7.8 s at slow_cold over 20 cycles after settling on one core, and CI 1 h 52 min;
+       the target of 3 s per cycle is not met.
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.

@@ -48,21 +48,21 @@ except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make
 `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner CORNER` (`make modulator` for the CI
 subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
 `signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
-errors, the drift of a held x1 and the state swings. Figures below are from `make modulator-full` and the
-sine from `make sine` at tt, on the all-schematic circuit of commits 3a987cb to 8c23c6f, before the first integrator
-was drawn. The runs made so far with the drawn first integrator (power and trim_sign at every
-corner, offset at slow_cold and fast_hot, and dc at four inputs at slow_cold and fast_hot, all met) are listed in the design notes, section Stand-in runs with
-the drawn first integrator, and the sine has not been run on it yet.
+errors, the drift of a held x1 and the state swings. Figures below are from the stand-in runs with the
+drawn first integrator (ota1 and int1sc extracted): `make modulator` in CI and the build/modulator-full
+targets for the other corners (design notes, section Stand-in runs with the drawn first integrator),
+and the sine from `make sine` at tt on the all-schematic circuit, since the sine on the drawn circuit
+has not finished yet.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB | | |
-| total_power | power | at most 260 uW | 69.65 uW | 45.34 uW | 102.0 uW |
-| dc_transfer | dc, 512 cycles, worst of five inputs | at most 1% | 0.195% | 0.156% | 0.117% |
-| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.02 mV | 14.08 mV | 14.07 mV |
-| offset_sigma | offset, 20 samples | at most 3 mV | 1.93 mV | 1.98 mV | 1.90 mV |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not yet finished on the drawn circuit | | |
+| total_power | power | at most 260 uW | 81.33 uW | 53.08 uW | 118.82 uW |
+| dc_transfer | dc, 512 cycles, worst of five inputs | at most 1% | 0.156% | 0.195% | 0.117% |
+| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.96 mV | 14.89 mV | 15.07 mV |
+| offset_sigma | offset, 20 samples | at most 3 mV | 1.82 mV | 1.88 mV | 1.82 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | 0.12 mV | 19.60 mV | 0.063 mV |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.24 mV | 2.15 mV | 0.24 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
 stand-in kit): the transistor-level schematic at tt, SNDR 80.34 dB in the 1 kHz band.
@@ -92,8 +92,8 @@ five hours (3 h 23 min with one or two other simulations on the machine, 4 h 42 
 shared by about ten). `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
 `N passed, N failed`) and `make drc-magic`, then `signoff run` on signoff/okemod.toml and
 signoff/int1.toml on the kit as installed, then `make
-modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time, about 1 h 37 min
-in all), and prints `signoff/pending`. It fails when the official run ends SIGNOFF FAIL or when a
+modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time; CI took 1 h 52 min
+in all with the sine beside it), and prints `signoff/pending`. It fails when the official run ends SIGNOFF FAIL or when a
 stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
