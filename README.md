@@ -87,9 +87,10 @@ openvaf, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signo
     apt-get install -y tcl make patch gnuplot-nox && make sine   # transistor-level sine at tt, SNDR and build/sine_spectrum.png
     .ci/run                                                      # installs what it uses, then runs `make test`
 
-`make sine` builds the stand-in kit in build/kit and runs the sine on one core for three and a half to
-five hours (3 h 23 min with one or two other simulations on the machine, 4 h 42 min with the cores
-shared by about ten). `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
+`make sine` builds the stand-in kit in build/kit and runs the sine on one core. On the all-schematic
+circuit it took 3 h 23 min with one or two other simulations on the machine and 4 h 42 min with the
+cores shared by about ten; with the drawn first integrator a cycle costs 7.8 to 9.5 s on one core
+(design notes, Cost per clock cycle), so the 2,081 cycles of the sine take an estimated 4.5 to 5.5 h. `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
 `N passed, N failed`) and `make drc-magic`, then `signoff run` on signoff/okemod.toml and
 signoff/int1.toml on the kit as installed, then `make
 modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time; CI took 1 h 52 min
