@@ -555,8 +555,8 @@ made in several make runs, not one, so there is no single wall time for it; its 
 slow_cold, sets a lower bound of about 1 h 20 min on eight cores.
 
 The sine on this circuit (`make sine` on commit 10b22c1, one core, at tt) was started beside the CI
-of the section Sign-off status and had not finished when this record was written, so sine_sndr on
-the drawn circuit is not judged yet; its last figure, 80.34 dB, is from the all-schematic circuit.
+of the section Sign-off status and had not finished after 4 h 47 min, when this record was written,
+so sine_sndr on the drawn circuit is not judged yet; its last figure, 80.34 dB, is from the all-schematic circuit.
 
 Sign-off status
 ---------------
