@@ -583,3 +583,8 @@ unit-via fault) within its first minute; the official run of signoff/okemod.toml
 ota1 and int1sc, ended SIGNOFF OPEN with 26 of 58 spec items passed, the lock compared and the
 start-up fault caught, about 6 min after that; `make modulator` then met every judged row in its 14
 runs in 1 h 46 min, set by dc at slow_cold and 0.45 V (5,829 s) and trim_sign after the dc runs.
+
+The commits after 10b22c1 change records only. A fresh-clone `.ci/run` of commit 39b594f printed 66
+passed, 0 failed, 'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod (26 of 58
+spec items, the same as before) within 7 min; its `make modulator` was still running when this record
+was written, so that CI is not finished.
