@@ -51,11 +51,15 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the official run, then the whole-modulator rows on the stand-in kit
-test: unit drc-magic
+# the official run beside the whole-modulator rows on the stand-in kit
+# The official run needs two cores for a few minutes, so the stand-in runs start
+# with it rather than after it. Its log is printed when both have ended.
+test: unit drc-magic kit
 	@status=0; \
+	$(MAKE) --no-print-directory modulator > $(BUILD)/modulator.log 2>&1 & modulator=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
-	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory modulator || status=1; fi; \
+	wait $$modulator || status=1; \
+	cat $(BUILD)/modulator.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -82,8 +86,8 @@ MODULATOR_CI := $(foreach vin,$(DC_INPUTS),dc@tt@$(vin)) dc@slow_cold@0.45 dc@fa
 	offset@tt $(foreach corner,$(CORNERS),power@$(corner) trim_sign@$(corner))
 MODULATOR_FULL := $(foreach corner,$(CORNERS),$(foreach vin,$(DC_INPUTS),dc@$(corner)@$(vin))) \
 	$(foreach corner,$(CORNERS),offset@$(corner) power@$(corner) trim_sign@$(corner))
-# offset runs its 20 samples on two cores of the eight
-OFFSET_CORES := 2
+# offset runs its 20 samples on three cores of the eight
+OFFSET_CORES := 3
 JOBS ?= 8
 
 modulator: kit layout

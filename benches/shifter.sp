@@ -21,6 +21,11 @@ xup in out outb vcasc vdda vddd vss upshift
 xloadn outl out vss vss sg13_hv_nmos w=1u l=0.45u
 xloadp outl out vdda vdda sg13_hv_pmos w=2u l=0.45u
 
+* trim code line from the same input, loaded by the seven switch gates of t5
+xtrim in tout toutb vcasc vdda vddd vss trimshift
+xtloadp vdda tout vdda vdda sg13_hv_pmos w=4.2u l=0.5u ng=7
+xtloadn vdda toutb vdda vdda sg13_hv_pmos w=4.2u l=0.5u ng=7
+
 * vdda-level decision through 50 ohm
 vdp dpsrc 0 pulse(0 {vhigh} 0.5u 2n 2n {period/2-2n} {period})
 vdn dnsrc 0 pulse({vhigh} 0 0.5u 2n 2n {period/2-2n} {period})
@@ -38,11 +43,13 @@ rinpu inpusrc inpu 50
 xrtoppu vddapu vcascpu vss rppd w=0.5u l=750u
 xrbotpu vcascpu vss vss rppd w=0.5u l=750u
 xuppu inpu outpu outbpu vcascpu vddapu vdddpu vss upshift
+xtrimpu inpu toutpu toutbpu vcascpu vddapu vdddpu vss trimshift
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(in) v(out) v(outb) v(dp) v(dn) v(bs) v(vcasc) v(xup.na) v(xup.nb) v(xdown.na) v(xdown.nb) v(xuppu.na) v(xuppu.nb) v(outpu) v(outbpu) v(vddapu)
++ v(tout) v(toutb) v(xtrim.na) v(xtrim.nb) v(xtrimpu.na) v(xtrimpu.nb) v(toutpu)
 tran 0.5n 11u
 let vh = v(vdda)[0]
 let vl = v(vddd)[0]
@@ -63,6 +70,10 @@ let lvmax = vecmax(v(xup.na))
 let lvmax = max(lvmax, vecmax(v(xup.nb)))
 let lvmax = max(lvmax, vecmax(v(xuppu.na)))
 let lvmax = max(lvmax, vecmax(v(xuppu.nb)))
+let lvmax = max(lvmax, vecmax(v(xtrim.na)))
+let lvmax = max(lvmax, vecmax(v(xtrim.nb)))
+let lvmax = max(lvmax, vecmax(v(xtrimpu.na)))
+let lvmax = max(lvmax, vecmax(v(xtrimpu.nb)))
 let lvmax = max(lvmax, vecmax(v(xdown.na)))
 let lvmax = max(lvmax, vecmax(v(xdown.nb)))
 let lvmax = max(lvmax, vl)
@@ -78,9 +89,17 @@ meas tran blo find v(bs) at=2.45u > /dev/null
 meas tran lvpu find v(xuppu.na) at=6.9u > /dev/null
 meas tran puhi find v(outpu) at=9.9u > /dev/null
 meas tran pulo find v(outpu) at=10.9u > /dev/null
+meas tran thi find v(tout) at=2.95u > /dev/null
+meas tran tlo find v(tout) at=2.45u > /dev/null
+meas tran tbhi find v(toutb) at=2.45u > /dev/null
+meas tran tblo find v(toutb) at=2.95u > /dev/null
+meas tran tpuhi find v(toutpu) at=9.9u > /dev/null
+meas tran tpulo find v(toutpu) at=10.9u > /dev/null
 let ok = (ohi gt 0.9*vh) * (olo lt 0.1*vh) * (obhi gt 0.9*vh) * (oblo lt 0.1*vh)
 let ok = ok * (bhi gt 0.9*vl) * (blo lt 0.1*vl)
 let ok = ok * (puhi gt 0.9*vh) * (pulo lt 0.1*vh)
+let ok = ok * (thi gt 0.9*vh) * (tlo lt 0.1*vh) * (tbhi gt 0.9*vh) * (tblo lt 0.1*vh)
+let ok = ok * (tpuhi gt 0.9*vh) * (tpulo lt 0.1*vh)
 let levels_ok = ok
 
 echo "upshift_delay_ns = $&upshift_delay_ns"

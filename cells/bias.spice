@@ -3,17 +3,13 @@
 * beta-multiplier core
 * pmos pair at 0.13 uA per square, the ota input pair density, so gm tracks 1/r
 xp1 pg pg vdda vdda sg13_hv_pmos w=15u l=4u ng=3
-xp2a ng pg rs rs sg13_hv_pmos w=15u l=4u ng=3
-xp2b ng pg rs rs sg13_hv_pmos w=15u l=4u ng=3
-xp2c ng pg rs rs sg13_hv_pmos w=15u l=4u ng=3
-xp2d ng pg rs rs sg13_hv_pmos w=15u l=4u ng=3
+* four times xp1, as twelve fingers
+xp2 ng pg rs rs sg13_hv_pmos w=60u l=4u ng=12
 * 163 kohm sets 0.5 uA per branch at gm/id 15
 xr1 vdda rs vss rppd w=0.5u l=39u b=7
-* long nmos for output match, 0.25 uA per device
-xn1a pg ng vss vss sg13_hv_nmos w=0.5u l=20u
-xn1b pg ng vss vss sg13_hv_nmos w=0.5u l=20u
-xn2a ng ng vss vss sg13_hv_nmos w=0.5u l=20u
-xn2b ng ng vss vss sg13_hv_nmos w=0.5u l=20u
+* long nmos for output match, 0.25 uA per finger
+xn1 pg ng vss vss sg13_hv_nmos w=1u l=20u ng=2
+xn2 ng ng vss vss sg13_hv_nmos w=1u l=20u ng=2
 * wire load estimate
 cpg pg vss 5f
 cng ng vss 5f
@@ -40,18 +36,11 @@ xd3n vm vm vss vss sg13_hv_nmos w=1u l=1.2u
 * 0.5 pf holds vcasc against the shifter edges
 xcv vcasc vss cap_cmim w=18u l=18u
 
-* outputs
-xo1a c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo1b c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo1c c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo1d c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
-* a fifth unit, 1.25 ua, keeps ota1's loop unity gain above 3 mhz with the drawn wiring
-xo1e c1 ng vss vss sg13_hv_nmos w=0.5u l=20u
+* outputs in 0.25 ua fingers of the core's nmos
+* a fifth finger, 1.25 ua, keeps ota1's loop unity gain above 3 mhz with the drawn wiring
+xo1 c1 ng vss vss sg13_hv_nmos w=2.5u l=20u ng=5
 xc1 ib1 vcasc c1 vss sg13_hv_nmos w=2u l=1u
-xo2a c2 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo2b c2 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo2c c2 ng vss vss sg13_hv_nmos w=0.5u l=20u
-xo2d c2 ng vss vss sg13_hv_nmos w=0.5u l=20u
+xo2 c2 ng vss vss sg13_hv_nmos w=2u l=20u ng=4
 xc2 ib2 vcasc c2 vss sg13_hv_nmos w=2u l=1u
 xot ct ng vss vss sg13_hv_nmos w=0.5u l=20u
 xct ibt vcasc ct vss sg13_hv_nmos w=1u l=1u

@@ -3,12 +3,12 @@
 * level shifters on the digital inputs
 xupclk clk clka clkab vcasc vdda vddd vss upshift
 xupcal cal cala calab vcasc vdda vddd vss upshift
-xupt0 trim0 t0 t0b vcasc vdda vddd vss upshift
-xupt1 trim1 t1 t1b vcasc vdda vddd vss upshift
-xupt2 trim2 t2 t2b vcasc vdda vddd vss upshift
-xupt3 trim3 t3 t3b vcasc vdda vddd vss upshift
-xupt4 trim4 t4 t4b vcasc vdda vddd vss upshift
-xupt5 trim5 t5 t5b vcasc vdda vddd vss upshift
+xupt0 trim0 t0 t0b vcasc vdda vddd vss trimshift
+xupt1 trim1 t1 t1b vcasc vdda vddd vss trimshift
+xupt2 trim2 t2 t2b vcasc vdda vddd vss trimshift
+xupt3 trim3 t3 t3b vcasc vdda vddd vss trimshift
+xupt4 trim4 t4 t4b vcasc vdda vddd vss trimshift
+xupt5 trim5 t5 t5b vcasc vdda vddd vss trimshift
 
 * clocks
 xclk clka p1 p1b p1e p1eb p2 p2b p2e p2eb cmpclk vdda vss clockgen

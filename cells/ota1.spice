@@ -30,7 +30,7 @@ xmfn outn cmfb vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 xmcp pdp mirn vss vss sg13_hv_nmos w=0.9u l=2u ng=1
 xmcn pdn mirp vss vss sg13_hv_nmos w=0.9u l=2u ng=1
 
-* pull-up half of each output, diode to output ratio 2/3
+* pull-up half of each output, diode and output equal
 xmpdp pdp pdp vdda vdda sg13_hv_pmos w=2u l=2u ng=2
 xmpdn pdn pdn vdda vdda sg13_hv_pmos w=2u l=2u ng=2
 xmpp outp pdp vdda vdda sg13_hv_pmos w=2u l=2u ng=2

@@ -16,8 +16,8 @@ xcc out vss cap_cmim w=10u l=10u
 * resistor and cascoded pass device
 xnr mc out s vss sg13_hv_nmos w=10u l=1u
 xnc iout ibias mc vss sg13_hv_nmos w=2u l=1u
-* 0.92 mohm gives 0.81 ua at vrefn 0.75 v, for ota1's gm at 1.25 ua
-xrt s vss vss rppd w=0.5u l=43u b=40
+* 1.01 mohm gives 0.74 ua at vrefn 0.75 v, a 0.42 mv step at the modulator input
+xrt s vss vss rppd w=0.5u l=47.25u b=40
 
 * wire load estimate
 cs s vss 5f
