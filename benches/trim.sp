@@ -41,15 +41,12 @@ xccm cmfb 0 cap_cmim w=36u l=36u
 xdac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b iref mirp mirn vdda 0 trimdac
 
 * code lines at the up-shifter output levels, 1 kohm each
-* One dc sweep walks all 64 codes, so only its first point is solved from the
-* starting guess and every later point from its neighbour. The inner index walks
-* the lsbs in gray order, closing the new switch before the old one opens at each
-* odd index, and runs backwards in odd groups, so a group starts on the code where
-* the last one ended. The msbs step in gray order from one group to the next. The
-* lsb lines move in quarter steps, which newton follows without the voltage
-* limiting that the kit's psp model lacks, while an msb line ramped through
-* mid-rail puts the decoder in its high-gain region and newton fails there. The
-* up-shifter latches are left out, because in dc their outputs sit at the rails.
+* One dc sweep for each group of eight codes, with the msbs set in gray order
+* from group to group. The index walks the lsbs in gray order, closing the new
+* switch before the old one opens at each odd index, and runs backwards in odd
+* groups, so a group starts on the code where the last one ended. The lsb lines
+* move in quarter steps, which newton follows from point to point. The up-shifter
+* latches are left out, because in dc their outputs sit at the rails.
 vindex index 0 0
 vgroup group 0 0
 bback back 0 v = pwl(v(group), 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1)
@@ -114,10 +111,11 @@ xsc vcs vcs crefp crefn vcs cp1 cp1b cp1 cp1b cp2 cp2b cp2 cp2b vdda 0 0 vdda
 set num_threads=1
 
 * no transient fallback for any operating point
-* Gmin and source stepping end on a dc solution, a transient that has not settled
-* does not, so a point that would need it stops its analysis and the point count
-* below fails the bench. Only the first point of the sweep is solved from the
-* starting guess, every later one starts from its neighbour.
+* Newton alone often fails on a group's first point and on an msb change, since
+* the kit's psp model has no voltage limiting, so gmin and source stepping stay
+* on. Both end on a dc solution, which a transient that has not settled need not
+* be, so a point that would need the transient fallback stops its sweep and the
+* point count below fails the bench.
 optran 1 1 1 0 0 0
 
 * top-plate capacitance, drawn from each virtual ground in p2 (phase 1) and p1
@@ -160,8 +158,14 @@ echo top_plate_ff = $&ctop_ff
 echo input_factor = $&input_factor
 
 save v(outp) v(outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(index)
-dc vindex -1 14 0.25 vgroup 0 7 1
-set sweep = $curplot
+set sweeps = ( )
+let group = 0
+while group < 8
+  alter vgroup dc = $&group
+  dc vindex -1 14 0.25
+  set sweeps = ( $sweeps $curplot )
+  let group = group + 1
+end
 
 * every code must have solved, with each code line at a rail
 setplot const
@@ -172,39 +176,41 @@ if (input_factor lt 1) | (input_factor gt 1.3)
 end
 let sorted = vector(64)
 let seen = vector(64) * 0
-let points = length({$sweep}.v(index))
-if points < 488
-  echo trim: sweep stopped after $&points of 488 points
-  let good = 0
-end
-let k = 0
-while k < points
-  let position = {$sweep}.v(index)[k]
-  let near = floor(position + 0.5)
-  if (abs(position - near) lt 0.01) & (near gt -0.5) & (near - 2 * floor(near / 2) lt 0.5)
-    let code = 0
-    let weight = 1
-    let bit = 0
-    while bit < 6
-      set line = "t$&bit"
-      let level = {$sweep}.v($line)[k] / supply
-      if (level gt 0.01) & (level lt 0.99)
-        echo trim: line $line at $&level of the supply at point $&k
+foreach sweep $sweeps
+  let points = length({$sweep}.v(index))
+  if points < 61
+    echo trim: sweep $sweep stopped after $&points of 61 points
+    let good = 0
+  end
+  let k = 0
+  while k < points
+    let position = {$sweep}.v(index)[k]
+    let near = floor(position + 0.5)
+    if (abs(position - near) lt 0.01) & (near gt -0.5) & (near - 2 * floor(near / 2) lt 0.5)
+      let code = 0
+      let weight = 1
+      let bit = 0
+      while bit < 6
+        set line = "t$&bit"
+        let level = {$sweep}.v($line)[k] / supply
+        if (level gt 0.01) & (level lt 0.99)
+          echo trim: line $line at $&level of the supply in $sweep
+          let good = 0
+        end
+        let code = code + weight * (level gt 0.5)
+        let weight = weight * 2
+        let bit = bit + 1
+      end
+      let sorted[code] = ({$sweep}.v(outp)[k] - {$sweep}.v(outn)[k]) / 2
+      let common = ({$sweep}.v(outp)[k] + {$sweep}.v(outn)[k]) / 2
+      if abs(common - 1.5) gt 0.1
+        echo trim: output common mode at $&common v in $sweep
         let good = 0
       end
-      let code = code + weight * (level gt 0.5)
-      let weight = weight * 2
-      let bit = bit + 1
+      let seen[code] = seen[code] + 1
     end
-    let sorted[code] = ({$sweep}.v(outp)[k] - {$sweep}.v(outn)[k]) / 2
-    let common = ({$sweep}.v(outp)[k] + {$sweep}.v(outn)[k]) / 2
-    if abs(common - 1.5) gt 0.1
-      echo trim: output common mode at $&common v at point $&k
-      let good = 0
-    end
-    let seen[code] = seen[code] + 1
+    let k = k + 1
   end
-  let k = k + 1
 end
 if (mean(seen) ne 1) | (vecmin(seen) ne 1)
   echo trim: not every code was read exactly once

@@ -588,3 +588,166 @@ The commits after 10b22c1 change records only. A fresh-clone `.ci/run` of commit
 passed, 0 failed, 'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod (26 of 58
 spec items, the same as before) within 7 min; its `make modulator` was still running when this record
 was written, so that CI is not finished.
+
+Trim at the modulator input
+---------------------------
+
+The trim bench held ota1 in a resistive loop and read ota1's own input offset, while trim_range and
+trim_step judge the modulator's input-referred offset. Cs1's top plate is switched: it sits at vcm in p1
+and on the virtual ground in p2, so an amplifier offset moves the charge of the whole top-plate node,
+wiring and switch junctions included, against Cs1 alone for the input. With the drawn int1sc that is a
+factor of about 1.09. The bench's largest step over its 20 samples, 0.469 mV at -40 C, was therefore
+about 0.51 mV at the input, over the 0.5 mV limit, while the bench showed it met. Its code 16 to 48 span
+of 13.65 mV at tt stood against 14.96 mV from trim_sign on the whole modulator.
+
+The trim bench now holds a copy of the extracted int1sc with its phases held static and measures, by AC
+at 10 kHz in the same run and on the same corner and sample, the capacitance that each virtual ground
+takes from the top-plate node (in p2 less in p1) and Cs1 as the charge that the reference moves onto the
+virtual ground in p2. The mean of the two sides' ratios, input_factor, multiplies every code's offset,
+so range_mv and step_mv are figures at the modulator input. The bench also prints the code 16 to 48 span
+at the input (span_16_48_mv) and at the amplifier (amplifier_span_16_48_mv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs1
+     - top-plate node
+     - input_factor
+   * - tt
+     - 1,005 to 1,007 fF
+     - 1,092 to 1,094 fF
+     - 1.0863 to 1.0867
+   * - slow_cold (cap wcs)
+     - 1,104 to 1,106 fF
+     - 1,191 to 1,193 fF
+     - 1.0785 to 1.0789
+   * - fast_hot (cap bcs)
+     - 906 to 908 fF
+     - 993 to 995 fF
+     - 1.0958 to 1.0963
+
+The ranges cover the 20 samples at -40 and 85 C (`signoff sim signoff/okemod.toml trim --corner C` on
+the kit as installed). The parasitic part, about 87 fF, is wiring of the extracted cell and does not
+follow the MIM corner, so the factor moves with the capacitor corner.
+
+The trim LSB was then lowered by 9% to centre the step and the range between their limits at the
+input: trimref's resistor went from 43 to 47.25 um (0.92 to 1.01 Mohm), and the full-scale trim current
+from 0.81 to 0.74 uA. The nominal step at tt is 0.424 mV at the input.
+
+Trim sweep operating points
+---------------------------
+
+The official run noted that a trim operating point came from ngspice's transient fallback, which ends on
+whatever state a short transient reached. The bench had started every group of eight codes from its
+starting guess, with gmin stepping, source stepping and then the transient fallback behind it.
+
+Three ways to newton alone were tried on the kit as installed, whose psp model has no voltage limiting.
+A single sweep of all 64 codes, with the msb lines stepped or ramped over quarter steps between groups,
+stopped at an msb change (at tt after 124 and 128 of 512 points), because a code line through mid-rail
+or a series switch that opens leaves newton far from the next point. A nested sweep with the msbs as
+the outer source needed gmin stepping at up to 12 points of a run over the three corners. One sweep per
+group with newton alone failed on the first point of groups 0, 5 and 6 at tt. None of these converged at
+every point.
+
+The bench now runs one dc sweep per group, with the lsb lines in quarter steps, the lsb walk reversed in
+odd groups so that a group starts on the code where the last one ended, and `optran 1 1 1 0 0 0`: gmin
+and source stepping stay on, and the transient fallback is off. A point that would need it stops its
+sweep, and the bench fails on its point count. Every read point must also have its output common mode
+within 0.1 V of 1.5 V, which rules out the second solution near 0.26 V, and every code must be read
+exactly once. `.option rshunt=1e12` gives the inner nodes of the trim DAC's series switches (next
+section) a path while both switches are off, 1 pA against the 11 nA unit current.
+
+Static trim path
+----------------
+
+The trim DAC, its six up-shifters and trimref never switch in conversion, yet each of their devices is
+evaluated at every newton iteration of a whole-modulator run, and device evaluation takes most of the
+time (Cost of a cycle). Three changes took 67 of the 538 MOS out of the circuit without changing what
+the trim does.
+
+- The seven unary cells of the trim DAC steer their current through series and parallel switches on the
+  code lines t5 to t3 and their complements, in place of a thermometer decoder of six gates and six
+  inverters: 34 switches in place of 62 devices. Unit k goes to mirn once t5..t3 reach k, as before.
+- The six trim up-shifters (trimshift) take their outputs from the latch nodes and have no output
+  buffers. The code lines only hold switch gates between code changes. The shifter bench drives one
+  trimshift with the seven switch gates that t5 carries, and judges its levels and lv drains with the
+  clock up-shifter's rows.
+- Parallel devices of equal size became one device with as many fingers: the four common-mode sinks on
+  each side of the trim DAC and its return diode, and in the bias the four core PMOS, the core NMOS and
+  the output sinks. The kit scales each device's mismatch by its whole gate area, so a device of four
+  fingers is mismatched as four independent units.
+
+A switch tree of the same kind failed the trim bench once before (Share of the trim path in the run
+time), when each group started from its starting guess and some group starts fell back to the transient
+operating point. The bench of the previous section converges on it at every corner and sample.
+
+Junction-diode clamps
+---------------------
+
+The eleven clamp NMOS on the trim DAC's source nodes were replaced by the kit's dantenna diode, whose
+built-in diode model costs far less than a psp device. The trim bench at tt then showed a binary
+pattern in its steps (0.4206, 0.4240, 0.4204 and 0.4272 mV from code 0 to 4, 0.4304 mV at 7 to 8)
+where they had run smoothly from 0.4242 to 0.4222 mV. The diode model's soft breakdown (bv 11.64 V,
+nbv 48.9) leaks about 0.06 nA at the 1.2 V reverse bias of these nodes, half a percent of the 11 nA
+unit current of the LSB cell. The NMOS clamps were kept.
+
+Cost of a cycle
+---------------
+
+The cost was measured on the power deck that `PDK_ROOT=build/kit signoff sim signoff/okemod.toml power
+--corner tt` writes, run by hand with ngspice on one thread for 40 cycles after the 10 us ramp, with
+`rusage all` at a stop after cycle 20 and at the end, so the figures below cover cycles 20 to 40. The
+three runs went side by side with seven to nine other simulations on the eight cores, so their times
+compare with each other but not with a quiet machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and options
+     - Newton iterations per cycle
+     - time points per cycle (rejected)
+     - equations
+     - seconds per cycle
+   * - drawn integrator of commit 9b553c6, gear and KLU
+     - 2,371
+     - 455 (131)
+     - 4,277
+     - 6.86
+   * - the same with chgtol = 1e-13
+     - 1,925
+     - 236 (70)
+     - 4,277
+     - 5.99
+   * - this circuit (static trim path of 471 MOS in all), chgtol = 1e-13
+     - 1,968
+     - 237 (70)
+     - 3,784
+     - 5.60
+
+chgtol took 19% off the iterations and 48% off the time points. The smaller static trim path took 12% off
+the equations, and the time per iteration fell by 2 and 9% against the two runs of the old circuit
+(2.84 ms against 2.89 and 3.11 ms), a spread that the load alone also gives. Together a cycle took 0.82
+of the time of the first run beside it. The target
+of 3 s per cycle on an idle core is not met. Device evaluation still takes most of the time, and the
+static blocks (trim DAC, trim up-shifters, trimref and bias) still hold about a third of the devices.
+
+chgtol in the whole-modulator decks
+-----------------------------------
+
+`.option chgtol=1e-13` was judged before it went into the dc, offset, power, sine and trim_sign decks
+and into comparator_tr, on this circuit, against the same decks without it.
+
+- comparator_tr at tt, slow_cold and fast_hot: both signs of the 1 mV input decided correctly at every
+  corner, decision times of 4.756 and 4.78 ns at tt, 5.145 and 5.14 ns at slow_cold and 4.437 and
+  4.444 ns at fast_hot (without and with), the bitstream 0.2 ns earlier with it, and the kickback peaks
+  within 6 mV of each other.
+- offset at tt, 20 samples on the stand-in (`PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset
+  --corner tt` against a scratch bench that differs only in the option): each sample's offset within
+  0.085 mV of the run without it (mean difference -0.019 mV), sigma 2.21 mV in both, no decision or
+  bitstream error in either, and the held x1 moving by at most 0.265 and 0.255 mV.
+- dc at its five inputs at tt and at 0.45 V at slow_cold and fast_hot, 512 counted cycles each, in the
+  CI runs of the section Sign-off status of this circuit.
+
+The state swings differ by up to 0.15 V between the two offset runs of a sample, because decisions near
+the comparator's threshold, which the loop shapes, fall the other way in some cycles.

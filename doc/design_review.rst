@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design started. Each finding below was worked as a concrete case by hand, and
 the plan carries its fix. The last column names the run that covers it. A later review of the plan added
-findings 8 and 9, and the review after the first whole circuit ran added findings 10 to 20.
+findings 8 and 9, the review after the first whole circuit ran added findings 10 to 20, and the review of
+the drawn first integrator added findings 21 and 22.
 
 .. list-table::
    :header-rows: 1
@@ -110,11 +111,13 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
      - At 3.4 to 6.9 s per cycle the plan's records take hours, far beyond CI.
      - high
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
-       the model, and a target of 3 s per cycle from fewer devices in the static trim path and the clock
-       generator.
-     - seconds per cycle and CI time in the design notes. With the extracted first integrator, 9.5 s per
-       cycle at tt and 7.8 s at slow_cold over 20 cycles after settling on one core, and CI 1 h 52 min;
-       the target of 3 s per cycle is not met.
+       the model, chgtol = 1e-13 in every whole-modulator deck, and fewer devices in the static trim path
+       (series steering in place of the thermometer decoder, trim up-shifters without output buffers,
+       parallel devices merged into fingers).
+     - iterations, time points and seconds per cycle and the CI time in the design notes (Cost of a cycle).
+       At tt on the power deck over cycles 20 to 40, 1,968 iterations and 237 time points per cycle against
+       2,371 and 455 before, 5.6 s per cycle beside nine other simulations against 6.9 s; the target of
+       3 s per cycle is not met.
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.
@@ -165,3 +168,23 @@ findings 8 and 9, and the review after the first whole circuit ran added finding
        sine at tt on the stand-in (84.84 dB on the first circuit and 80.34 dB with the latch hold load, no
        bitstream error, x1 hold under 0.1 mV, both inside the 80.0 to 89.3 dB that the ideal loop gives on
        the same record under small offsets, `tclsh scripts/sine_spread.tcl`)
+   * - 21
+     - Cs1's top plate is switched, so ota1's offset reaches the modulator input times (Cs1 + Cp)/Cs1, about
+       1.09 with the drawn int1sc. The trim bench read ota1's own offset, so its largest step of 0.469 mV was
+       0.51 mV at the input, over the 0.5 mV limit.
+     - high
+     - The trim bench measures the top-plate capacitance and Cs1 of the extracted int1sc by AC in the same
+       run and refers every code's offset to the input. The trim LSB is lowered by 9% (trimref's resistor
+       from 0.92 to 1.01 Mohm).
+     - trim at 20 samples, both temperatures and three corners (input_factor, range_mv, step_mv), and its
+       code 16 to 48 span against trim_sign on the stand-in at tt, slow_cold and fast_hot (design notes,
+       Trim at the modulator input)
+   * - 22
+     - A trim operating point that ngspice took from its transient fallback could sit on an unsettled
+       state or the second solution near 0.26 V, and read a step of tens of millivolts or none.
+     - medium
+     - The transient fallback is switched off (optran), so such a point stops its sweep and the bench fails
+       on its point count. Gmin and source stepping stay on, because newton alone does not converge on the
+       kit's psp model, and every read point is checked for the output common mode.
+     - trim at the three corners and at four crossings of the corner ranges (design notes, Trim sweep
+       operating points)
