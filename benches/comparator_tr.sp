@@ -34,7 +34,7 @@ xdown dp dn bs vddd vss downshift
 xbsn bsl bs vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbsp bsl bs vddd vddd sg13_lv_pmos w=1u l=0.13u
 
-.option method=gear reltol=1e-4 chgtol=1e-13
+.option method=gear reltol=1e-4
 * start from zero, the phase loop has no easy operating point
 .control
 set num_threads=1

@@ -38,8 +38,7 @@ xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda v
 cbs bs 0 20f
 
 * gear, because trap lets a held x1 drift by millivolts
-* chgtol 1e-13 halves the time points and leaves the decisions as they were
-.option method=gear klu chgtol=1e-13
+.option method=gear klu
 .save v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set num_threads=1

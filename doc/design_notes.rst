@@ -633,7 +633,69 @@ follow the MIM corner, so the factor moves with the capacitor corner.
 
 The trim LSB was then lowered by 9% to centre the step and the range between their limits at the
 input: trimref's resistor went from 43 to 47.25 um (0.92 to 1.01 Mohm), and the full-scale trim current
-from 0.81 to 0.74 uA. The nominal step at tt is 0.424 mV at the input.
+from 0.81 to 0.74 uA. The nominal step at tt is 0.424 mV at the input. Over 20 samples at -40 and 85 C
+(`signoff sim signoff/okemod.toml trim --corner C` on the kit as installed, and the same on a scratch
+configuration that includes signoff/okemod.toml and adds four crossings of the corner ranges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim_range, smallest (at least 12 mV)
+     - trim_step, largest (at most 0.5 mV)
+   * - tt
+     - 12.69 mV (85 C)
+     - 0.460 mV (-40 C)
+   * - slow_cold
+     - 12.56 mV (85 C)
+     - 0.456 mV (-40 C)
+   * - fast_hot
+     - 12.86 mV (85 C)
+     - 0.465 mV (-40 C)
+   * - ss, 3.6 V, passives wcs
+     - 12.49 mV (85 C)
+     - 0.453 mV (-40 C)
+   * - ff, 3.0 V, passives bcs
+     - 12.92 mV (85 C)
+     - 0.467 mV (-40 C)
+   * - ff, 3.6 V, passives wcs
+     - 12.36 mV (-40 C)
+     - 0.452 mV (-40 C)
+   * - ss, 3.0 V, passives bcs
+     - 13.06 mV (85 C)
+     - 0.470 mV (-40 C)
+
+Both rows hold with at least 4.7% to spare at the three corners and 3.0% at the crossings, where the
+smallest range comes with fast transistors and wcs passives. No run took an operating point from the
+transient fallback, which the bench switches off. Gmin or source stepping ended between 0 and 20 of the
+494 operating points of a run at the three corners, most of them the first point of a group.
+
+The code 16 to 48 span of the trim bench without mismatch, at each corner's own temperature, against
+trim_sign on the whole modulator (stand-in kit, section Sign-off status of this circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim, at ota1
+     - trim, at the input
+     - trim_sign
+     - difference
+   * - tt, 27 C
+     - 12.44 mV
+     - 13.52 mV
+     - @@TS_TT@@
+     - @@DTT@@
+   * - slow_cold, -40 C
+     - 12.50 mV
+     - 13.49 mV
+     - @@TS_SC@@
+     - @@DSC@@
+   * - fast_hot, 85 C
+     - 12.46 mV
+     - 13.66 mV
+     - @@TS_FH@@
+     - @@DFH@@
 
 Trim sweep operating points
 ---------------------------
@@ -681,6 +743,10 @@ the trim does.
 A switch tree of the same kind failed the trim bench once before (Share of the trim path in the run
 time), when each group started from its starting guess and some group starts fell back to the transient
 operating point. The bench of the previous section converges on it at every corner and sample.
+
+The deck benches/trimdac_dc.sp, a dc transfer of the trim DAC alone into fixed mirror voltages that no
+configuration ran, was deleted. The trim bench reads every code of the DAC through ota1 at the
+modulator input.
 
 Junction-diode clamps
 ---------------------
