@@ -21,11 +21,18 @@ rhi hs hi 1k
 xdac lo lo lo lo lo hi hi hi hi hi hi lo iref mp mn vdda 0 trimdac
 rlo lo 0 1k
 
+* rshunt gives the inner nodes of the dac's series switches a path while both
+* switches are off, 1 pa against the 11 na unit current
+.option rshunt=1e12
+
 * the servo loop closes inside trimref, so it is not broken here. the loop gain is
 * taken from the closed-loop response h = v(s)/v(vrefn) as t = h/(1 - h), which is
 * exact for a unity-feedback servo and keeps the dc point
 .control
 set num_threads=1
+
+* no transient fallback for the operating point, which may not have settled
+optran 1 1 1 0 0 0
 ac dec 50 10 1g
 let h = v(xref.s) / v(vrefn)
 let loop = h / (1 - h)

@@ -801,8 +801,8 @@ static blocks (trim DAC, trim up-shifters, trimref and bias) still hold about a 
 chgtol in the whole-modulator decks
 -----------------------------------
 
-`.option chgtol=1e-13` was judged before it went into the dc, offset, power, sine and trim_sign decks
-and into comparator_tr, on this circuit, against the same decks without it.
+`.option chgtol=1e-13` was judged on this circuit against the same decks without it, and was not
+adopted.
 
 - comparator_tr at tt, slow_cold and fast_hot: both signs of the 1 mV input decided correctly at every
   corner, decision times of 4.756 and 4.78 ns at tt, 5.145 and 5.14 ns at slow_cold and 4.437 and
@@ -810,10 +810,17 @@ and into comparator_tr, on this circuit, against the same decks without it.
   within 6 mV of each other.
 - offset at tt, 20 samples on the stand-in (`PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset
   --corner tt` against a scratch bench that differs only in the option): each sample's offset within
-  0.085 mV of the run without it (mean difference -0.019 mV), sigma 2.21 mV in both, no decision or
-  bitstream error in either, and the held x1 moving by at most 0.265 and 0.255 mV.
-- dc at its five inputs at tt and at 0.45 V at slow_cold and fast_hot, 512 counted cycles each, in the
-  CI runs of the section Sign-off status of this circuit.
+  0.085 mV of the run without it (mean difference -0.019 mV), sigma 2.21 mV with it and 2.20 mV without,
+  no decision or bitstream error in either, and the held x1 moving by at most 0.265 and 0.255 mV.
+- offset at slow_cold, 20 samples with it: sample 18 printed decision_errors = 1 and x1_hold_mv = 1206,
+  and the sigma came out at 6.66 mV. A rerun of that sample with every node of the decision path saved
+  shows the comparator deciding correctly at the strobe of cycle 16 (dp at 3.0 V), and then, 0.9 us
+  into p2 with the strobe still held and nothing switching, dp and dn exchanging states within one
+  3 ns step after a 220 ns step. The reference switches followed, and x1 jumped by 1.1 V. The same
+  sample without the option took steps of at most about 140 ns in that stretch, held the decision, and
+  read -0.89 mV with no error. This is the solver crossing a held latch, as in the section Bitstream
+  latch at slow_cold: chgtol loosens the truncation check that rejected such a step.
 
-The state swings differ by up to 0.15 V between the two offset runs of a sample, because decisions near
-the comparator's threshold, which the loop shapes, fall the other way in some cycles.
+The decks and comparator_tr therefore keep the default chgtol. The sine that was started with the
+option before this result is kept as a record of its own (section Sine of the drawn circuit), with its
+loop-health figures as the check on it.

@@ -39,8 +39,13 @@ the row asks, and give the worse value. Rows under mismatch give the worst of th
 | ota2_cm_phase_margin | ota2_ac | at least 45 deg | 98.7 deg |
 | trimref_phase_margin | trimref_ac | at least 55 deg | 77.3 deg |
 | bias_startup | startup | at most 50 us | 9.89 us |
-| trim_range | trim, 20 samples, extracted ota1 | at least 12 mV | 12.87 mV |
-| trim_step | trim, 20 samples, extracted ota1 | at most 0.5 mV | 0.469 mV |
+| trim_range | trim, 20 samples, extracted ota1 and int1sc, at the modulator input | at least 12 mV | 12.69 mV |
+| trim_step | trim, 20 samples, extracted ota1 and int1sc, at the modulator input | at most 0.5 mV | 0.460 mV |
+
+The trim bench refers every code's offset to the modulator input by the ratio of Cs1's top-plate
+node capacitance to Cs1, which it measures on the extracted int1sc in the same run (1.086 at tt). Over
+the three corners the smallest range is 12.56 mV (slow_cold, 85 C) and the largest step 0.465 mV
+(fast_hot, -40 C).
 
 The kit's compiled PSP model has no Newton voltage limiting, and no whole-modulator transient converges
 with it. The whole-modulator rows are therefore judged on a stand-in kit, equal to the installed kit
