@@ -684,18 +684,18 @@ trim_sign on the whole modulator (stand-in kit, section Sign-off status of this 
    * - tt, 27 C
      - 12.44 mV
      - 13.52 mV
-     - @@TS_TT@@
-     - @@DTT@@
+     - 13.64 mV
+     - -0.9%
    * - slow_cold, -40 C
      - 12.50 mV
      - 13.49 mV
-     - @@TS_SC@@
-     - @@DSC@@
+     - 13.60 mV
+     - -0.8%
    * - fast_hot, 85 C
      - 12.46 mV
      - 13.66 mV
-     - @@TS_FH@@
-     - @@DFH@@
+     - 13.78 mV
+     - -0.9%
 
 Trim sweep operating points
 ---------------------------
@@ -719,6 +719,12 @@ sweep, and the bench fails on its point count. Every read point must also have i
 within 0.1 V of 1.5 V, which rules out the second solution near 0.26 V, and every code must be read
 exactly once. `.option rshunt=1e12` gives the inner nodes of the trim DAC's series switches (next
 section) a path while both switches are off, 1 pA against the 11 nA unit current.
+
+The official run of commit 3beece4 then noted that trimref_ac, which holds the trim DAC at code 32,
+took its operating point at slow_cold and 85 C from the transient fallback: at code 32 two series
+nodes of the DAC sit between off switches. trimref_ac now carries the same rshunt and switches the
+transient fallback off. Its six operating points then converge by gmin stepping, and its phase margins
+moved by at most 0.002 deg (worst 75.66 deg at fast_hot, -40 C).
 
 Static trim path
 ----------------
@@ -763,9 +769,9 @@ Cost of a cycle
 
 The cost was measured on the power deck that `PDK_ROOT=build/kit signoff sim signoff/okemod.toml power
 --corner tt` writes, run by hand with ngspice on one thread for 40 cycles after the 10 us ramp, with
-`rusage all` at a stop after cycle 20 and at the end, so the figures below cover cycles 20 to 40. The
-three runs went side by side with seven to nine other simulations on the eight cores, so their times
-compare with each other but not with a quiet machine.
+`rusage all` at a stop after cycle 20 and at the end, so the figures below cover cycles 20 to 40. Runs
+in the same group went side by side, first with seven to nine other simulations on the eight cores and
+then, for the last pair, with about fifteen, so times compare within a group only.
 
 .. list-table::
    :header-rows: 1
@@ -785,18 +791,30 @@ compare with each other but not with a quiet machine.
      - 236 (70)
      - 4,277
      - 5.99
-   * - this circuit (static trim path of 471 MOS in all), chgtol = 1e-13
+   * - this circuit, chgtol = 1e-13
      - 1,968
      - 237 (70)
      - 3,784
      - 5.60
+   * - drawn integrator of commit 9b553c6, gear and KLU (second group)
+     - 2,371
+     - 455 (131)
+     - 4,277
+     - 20.7
+   * - this circuit, gear and KLU, as committed (second group)
+     - 2,415
+     - 458 (132)
+     - 3,784
+     - 17.9
 
-chgtol took 19% off the iterations and 48% off the time points. The smaller static trim path took 12% off
-the equations, and the time per iteration fell by 2 and 9% against the two runs of the old circuit
-(2.84 ms against 2.89 and 3.11 ms), a spread that the load alone also gives. Together a cycle took 0.82
-of the time of the first run beside it. The target
-of 3 s per cycle on an idle core is not met. Device evaluation still takes most of the time, and the
-static blocks (trim DAC, trim up-shifters, trimref and bias) still hold about a third of the devices.
+The smaller static trim path (471 MOS in place of 538) took 12% off the equations and 15% off the
+time per iteration (7.41 against 8.73 ms in the second group), with the iterations and time points per
+cycle within 2% of the old circuit, so a cycle costs about 0.86 of what it did. chgtol = 1e-13 would
+have taken another 19% off the iterations and half the time points, but it was not adopted (next
+section). The target of 3 s per cycle on an idle core is not met: scaled from the 6.86 s of the first
+group, a cycle of this circuit costs about 5.9 s with a few other simulations beside it. Device
+evaluation still takes most of the time, and the blocks that never switch (trim DAC, trim up-shifters,
+trimref, bias and the cal up-shifter) still hold about a third of the devices.
 
 chgtol in the whole-modulator decks
 -----------------------------------
@@ -824,3 +842,76 @@ adopted.
 The decks and comparator_tr therefore keep the default chgtol. The sine that was started with the
 option before this result is kept as a record of its own (section Sine of the drawn circuit), with its
 loop-health figures as the check on it.
+
+Sine of the drawn circuit
+-------------------------
+
+`make sine` was started on commit 6a59d6e, this circuit with chgtol = 1e-13 in the sine deck, as soon
+as the circuit was final, with about six other simulations on the machine. When chgtol failed its judgment at slow_cold
+(previous section) the run was no longer a record of the decks as committed, and with the offset
+runs and CI beside it it had reached only about 41% of a core. It was stopped after 2 h 0 min of wall
+time and 5,574 s of CPU time, which at the 5.4 to 7.5 s of CPU per cycle that this deck took under that
+load is about cycle 750 to 1,030 of the 2,082. The sine on the decks as committed (gear, KLU, default
+chgtol) takes about 2,082 cycles at 5.9 s on a lightly loaded core, about 3 h 25 min, and was not
+started again in this session. sine_sndr on the drawn circuit is therefore still not judged. Its last
+figure, 80.34 dB, is from the all-schematic circuit of commit 3a987cb.
+
+Sign-off status of this circuit
+-------------------------------
+
+CI on a fresh clone of commit 3beece4 beside the shared folder, with an empty HOME (`.ci/run`), took
+7,268 s (2 h 1 min 8 s) of wall time on the eight cores. `make test` now starts `make modulator` beside the official
+runs instead of after them. The withdrawn sine ran beside it for its first 35 minutes, two offset runs on two cores
+each (slow_cold and fast_hot, below) for its first 80 minutes and two cost measurements (Cost of a
+cycle) for about 30 minutes, so up to 25 simulations shared the cores, and the time is far from what
+CI takes alone, which was not measured in this session. It printed 66 passed, 0 failed,
+'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items
+passed (the lock compared and the start-up fault caught), and `make modulator` met every judged row in its 14 runs (dc runs of 528 cycles took 6,595 to 6,840 s, offset at tt 5,514 s on three cores). Every block row
+is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc: ota1 gain 70.12 dB at worst,
+unity gain 3.46 MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz
+66.53 dB over 20 samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us,
+trim range 12.56 mV and trim step 0.465 mV at the modulator input. Commit 9302f64, which only changes
+trimref_ac (section Trim sweep operating points), was run by `signoff sim` at the three corners, not by
+a second CI.
+
+The whole-modulator runs on the stand-in kit, all on this circuit with the decks as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - power
+     - 80.79 uW
+     - 52.63 uW
+     - 118.12 uW
+   * - trim_sign, code 16 to 48
+     - 13.64 mV
+     - 13.60 mV
+     - 13.78 mV
+   * - offset, sigma
+     - 2.20 mV over 20 samples (-4.77 to 3.53 mV)
+     - samples 1 to 10 only: 2.87 mV over them (-4.94 to 3.78 mV)
+     - samples 1 to 10 only: 2.62 mV over them (-4.69 to 3.32 mV)
+   * - dc, density error
+     - 0.078, 0.039, 0, 0.156 and 0.117% at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.039% at 0.45 V
+     - 0.039% at 0.45 V
+
+No run made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV at tt, 0.64 mV
+at slow_cold (dc at 0.45 V) and 0.20 mV at fast_hot, and in dc x1 reached at most 0.83 V and x2 at most
+0.61 V. Offset at tt is from `make modulator` in that CI and is the same, sample for sample, as the
+scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
+fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C` on two cores each
+beside CI. Both runs were stopped after their first ten samples, so that CI could finish within the
+session, and offset_sigma at those corners is not judged on this circuit. Each of the ten samples lies
+within 0.30 mV (slow_cold) and 0.22 mV (fast_hot) of the same sample at tt, and the same ten samples at
+tt give 2.71 mV against 2.20 mV for all 20, so the full 20 are expected near 2.1 to 2.4 mV at these
+corners. That is an estimate, not a run. dc at the other inputs at slow_cold and fast_hot was not run on this circuit.
+
+CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
+needed about 700 CPU minutes under that load (an estimate from the CPU times read during the run), so
+eight cores cannot finish them within 60 minutes even alone, and the target is missed. The lever left
+is the cost of a cycle (Cost of a cycle).

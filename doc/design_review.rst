@@ -111,13 +111,12 @@ the drawn first integrator added findings 21 and 22.
      - At 3.4 to 6.9 s per cycle the plan's records take hours, far beyond CI.
      - high
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
-       the model, chgtol = 1e-13 in every whole-modulator deck, and fewer devices in the static trim path
-       (series steering in place of the thermometer decoder, trim up-shifters without output buffers,
-       parallel devices merged into fingers).
-     - iterations, time points and seconds per cycle and the CI time in the design notes (Cost of a cycle).
-       At tt on the power deck over cycles 20 to 40, 1,968 iterations and 237 time points per cycle against
-       2,371 and 455 before, 5.6 s per cycle beside nine other simulations against 6.9 s; the target of
-       3 s per cycle is not met.
+       the model, and fewer devices in the static trim path (series steering in place of the thermometer
+       decoder, trim up-shifters without output buffers, parallel devices merged into fingers).
+       chgtol = 1e-13, which halves the time points, let a held decision latch flip at slow_cold and was
+       not adopted.
+     - iterations, time points and seconds per cycle and the CI time in the design notes (Cost of a cycle,
+       Sign-off status of this circuit). The target of 3 s per cycle is not met.
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.

@@ -12,7 +12,7 @@ offset that a trim-search state machine sets on the tester.
  vinp, vinn --[calmux]--+--> int1sc + ota1 --x1--> int2sc + ota2 --x2
                         |        ^        ^            |              |
                         |  dp/dn |        | mirp/mirn  |              |
-                        |        |     trimdac <-- upshift x6 <-- trim[5:0]
+                        |        |   trimdac <-- trimshift x6 <-- trim[5:0]
                         +------------------------> adder <-----------+
                                                      |
  clk --> upshift --> clockgen --> p1 p1e p2 p2e   comparator --> downshift --> bs
@@ -24,21 +24,22 @@ offset that a trim-search state machine sets on the tester.
 
 The first integrator (ota1 and int1sc) is drawn, and every bench that holds it simulates its extracted
 layout (capacitance only). Every other block is simulated from its schematic. Block rows come from
-`signoff sim signoff/okemod.toml BENCH --corner tt` on the kit as installed, run at -40 C and 85 C where
-the row asks, and give the worse value. Rows under mismatch give the worst of their samples.
+the official run (`signoff run signoff/okemod.toml` on the kit as installed, in the CI of commit
+3beece4), at tt, run at -40 C and 85 C where the row asks, and give the worse value. Rows under
+mismatch give the worst of their samples. Every block row is met at slow_cold and fast_hot as well.
 
 | Row | Bench | Limit | tt |
 |---|---|---|---|
-| ota1_dc_gain | ota1_ac, extracted | at least 60 dB | 70.3 dB |
-| ota1_unity_gain | ota1_ac, extracted | at least 3 MHz | 4.09 MHz |
+| ota1_dc_gain | ota1_ac, extracted | at least 60 dB | 70.28 dB |
+| ota1_unity_gain | ota1_ac, extracted | at least 3 MHz | 4.10 MHz |
 | ota1_phase_margin | ota1_ac, extracted | at least 55 deg | 70.6 deg |
 | ota1_cm_phase_margin | ota1_ac, extracted | at least 45 deg | 96.1 deg |
-| ota1_psrr_1k | ota1_psrr, 20 samples, extracted | at least 55 dB | 67.4 dB |
-| ota1_psrr_100k (stretch) | ota1_psrr, 20 samples, extracted | at least 40 dB | 67.9 dB |
+| ota1_psrr_1k | ota1_psrr, 20 samples, extracted | at least 55 dB | 67.9 dB |
+| ota1_psrr_100k (stretch) | ota1_psrr, 20 samples, extracted | at least 40 dB | 69.0 dB |
 | ota2_phase_margin | ota2_ac | at least 55 deg | 79.9 deg |
 | ota2_cm_phase_margin | ota2_ac | at least 45 deg | 98.7 deg |
-| trimref_phase_margin | trimref_ac | at least 55 deg | 77.3 deg |
-| bias_startup | startup | at most 50 us | 9.89 us |
+| trimref_phase_margin | trimref_ac | at least 55 deg | 77.2 deg |
+| bias_startup | startup | at most 50 us | 9.87 us |
 | trim_range | trim, 20 samples, extracted ota1 and int1sc, at the modulator input | at least 12 mV | 12.69 mV |
 | trim_step | trim, 20 samples, extracted ota1 and int1sc, at the modulator input | at most 0.5 mV | 0.460 mV |
 
@@ -53,24 +54,23 @@ except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make
 `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner CORNER` (`make modulator` for the CI
 subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
 `signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
-errors, the drift of a held x1 and the state swings. Figures below are from the stand-in runs with the
-drawn first integrator (ota1 and int1sc extracted): `make modulator` in CI and the build/modulator-full
-targets for the other corners (design notes, section Stand-in runs with the drawn first integrator),
-and the sine from `make sine` at tt on the all-schematic circuit, since the sine on the drawn circuit
-has not finished yet.
+errors, the drift of a held x1 and the state swings. Figures below are from the stand-in runs of this
+circuit (ota1 and int1sc extracted): `make modulator` in CI, and offset at slow_cold and fast_hot by
+`signoff sim` (design notes, Sign-off status of this circuit). dc at the inputs that CI leaves out was
+not run on this circuit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not yet finished on the drawn circuit | | |
-| total_power | power | at most 260 uW | 81.33 uW | 53.08 uW | 118.82 uW |
-| dc_transfer | dc, 512 cycles, worst of five inputs | at most 1% | 0.156% | 0.195% | 0.117% |
-| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 14.96 mV | 14.89 mV | 15.07 mV |
-| offset_sigma | offset, 20 samples | at most 3 mV | 1.82 mV | 1.88 mV | 1.82 mV |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not run to the end on the drawn circuit | | |
+| total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
+| dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.039% (0.45 V) | 0.039% (0.45 V) |
+| trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
+| offset_sigma | offset, 20 samples | at most 3 mV | 2.20 mV | 10 of 20 samples run, sigma of those 2.87 mV (2.71 mV for the same 10 at tt) | 10 of 20 samples run, sigma of those 2.62 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | 0.24 mV | 2.15 mV | 0.24 mV |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.26 mV | 0.64 mV | 0.20 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
-stand-in kit): the transistor-level schematic at tt, SNDR 80.34 dB in the 1 kHz band.
+stand-in kit) on the all-schematic circuit of commit 3a987cb at tt, SNDR 80.34 dB in the 1 kHz band.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
@@ -94,13 +94,13 @@ openvaf, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signo
 
 `make sine` builds the stand-in kit in build/kit and runs the sine on one core. On the all-schematic
 circuit it took 3 h 23 min with one or two other simulations on the machine and 4 h 42 min with the
-cores shared by about ten; with the drawn first integrator a cycle costs 7.8 to 9.5 s on one core
-(design notes, Cost per clock cycle), so the 2,081 cycles of the sine take an estimated 4.5 to 5.5 h. `make test` runs `make unit` (the DFT, bitstream and verdict tests, one line
-`N passed, N failed`) and `make drc-magic`, then `signoff run` on signoff/okemod.toml and
-signoff/int1.toml on the kit as installed, then `make
-modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time; CI took 1 h 52 min
-in all with the sine beside it), and prints `signoff/pending`. It fails when the official run ends SIGNOFF FAIL or when a
-stand-in run misses a judged row.
+cores shared by about ten. A cycle of this circuit costs about 5.9 s on a lightly loaded core (design
+notes, Cost of a cycle), so the 2,082 cycles of the sine take about 3 h 25 min there. `make test` runs
+`make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`) and `make drc-magic`,
+then `signoff run` on signoff/okemod.toml and signoff/int1.toml on the kit as installed, beside `make
+modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time), and prints
+`signoff/pending`. CI took 2 h 1 min with up to 25 simulations sharing the cores on eight cores (design notes, Sign-off status of this circuit). It
+fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
