@@ -708,7 +708,7 @@ Three ways to newton alone were tried on the kit as installed, whose psp model h
 A single sweep of all 64 codes, with the msb lines stepped or ramped over quarter steps between groups,
 stopped at an msb change (at tt after 124 and 128 of 512 points), because a code line through mid-rail
 or a series switch that opens leaves newton far from the next point. A nested sweep with the msbs as
-the outer source needed gmin stepping at up to 12 points of a run over the three corners. One sweep per
+the outer source needed gmin stepping at up to 14 points of a run over the three corners. One sweep per
 group with newton alone failed on the first point of groups 0, 5 and 6 at tt. None of these converged at
 every point.
 
