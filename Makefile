@@ -52,8 +52,8 @@ pending:
 	@cat signoff/pending
 
 # the official run beside the whole-modulator rows on the stand-in kit
-# The official run needs two cores for a few minutes, so the stand-in runs start
-# with it rather than after it. Its log is printed when both have ended.
+# The official run is much shorter than the stand-in runs and shares the cores
+# with them, so they start together. The stand-in log is printed when both end.
 test: unit drc-magic kit
 	@status=0; \
 	$(MAKE) --no-print-directory modulator > $(BUILD)/modulator.log 2>&1 & modulator=$$!; \
