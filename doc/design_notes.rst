@@ -871,8 +871,12 @@ is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc: ota1 gain
 unity gain 3.46 MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz
 66.53 dB over 20 samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us,
 trim range 12.56 mV and trim step 0.465 mV at the modulator input. Commit 9302f64, which only changes
-trimref_ac (section Trim sweep operating points), was run by `signoff sim` at the three corners, not by
-a second CI.
+trimref_ac (section Trim sweep operating points), was run by `signoff sim` at the three corners. The
+commits after it change records and a comment. On a fresh clone of commit bda360b, `make unit
+drc-magic signoff` with an empty HOME and nothing else on the machine took 490 s: 66 passed, 0 failed,
+'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items
+passed and no operating point noted from the transient fallback. The whole `.ci/run` was not repeated
+on that commit, because its stand-in runs take longer than this session had left.
 
 The whole-modulator runs on the stand-in kit, all on this circuit with the decks as committed:
 
