@@ -897,8 +897,8 @@ The whole-modulator runs on the stand-in kit, all on this circuit with the decks
      - 13.78 mV
    * - offset, sigma
      - 2.20 mV over 20 samples (-4.77 to 3.53 mV)
-     - samples 1 to 10 only: 2.87 mV over them (-4.94 to 3.78 mV)
-     - samples 1 to 10 only: 2.62 mV over them (-4.69 to 3.32 mV)
+     - 2.31 mV over 20 samples (-4.94 to 3.78 mV)
+     - 2.14 mV over 20 samples (-4.69 to 3.32 mV)
    * - dc, density error
      - 0.078, 0.039, 0, 0.156 and 0.117% at -0.9, -0.45, 0, 0.45 and 0.9 V
      - 0.039% at 0.45 V
@@ -908,12 +908,14 @@ No run made a wrong decision or a bitstream error. The held x1 moved by at most 
 at slow_cold (dc at 0.45 V) and 0.20 mV at fast_hot, and in dc x1 reached at most 0.83 V and x2 at most
 0.61 V. Offset at tt is from `make modulator` in that CI and is the same, sample for sample, as the
 scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
-fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C` on two cores each
-beside CI. Both runs were stopped after their first ten samples, so that CI could finish within the
-session, and offset_sigma at those corners is not judged on this circuit. Each of the ten samples lies
-within 0.30 mV (slow_cold) and 0.22 mV (fast_hot) of the same sample at tt, and the same ten samples at
-tt give 2.71 mV against 2.20 mV for all 20, so the full 20 are expected near 2.1 to 2.4 mV at these
-corners. That is an estimate, not a run. dc at the other inputs at slow_cold and fast_hot was not run on this circuit.
+fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C -j 2`, both
+corners at once beside the sine (Sine of the drawn circuit), and took 59 and 66 minutes of wall time
+for fast_hot and slow_cold. An earlier pair of these runs was stopped after ten samples so that CI could
+finish. Its sigma over those ten (2.87 and 2.62 mV) and its extremes are those of the first ten samples
+here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV
+at fast_hot in them. dc at the other inputs at slow_cold and fast_hot was not run on this circuit.
+
+CI on a fresh clone of commit 5cea79c, at its landing, passed in 5,489 s (91 min 29 s).
 
 CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
 needed about 700 CPU minutes under that load (an estimate from the CPU times read during the run), so

@@ -65,7 +65,7 @@ not run on this circuit.
 | total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
 | dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.039% (0.45 V) | 0.039% (0.45 V) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
-| offset_sigma | offset, 20 samples | at most 3 mV | 2.20 mV | 10 of 20 samples run, sigma of those 2.87 mV (2.71 mV for the same 10 at tt) | 10 of 20 samples run, sigma of those 2.62 mV |
+| offset_sigma | offset, 20 samples | at most 3 mV | 2.20 mV | 2.31 mV | 2.14 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
 | x1 hold | every whole-modulator bench | at most 30 mV | 0.26 mV | 0.64 mV | 0.20 mV |
 
