@@ -901,19 +901,22 @@ The whole-modulator runs on the stand-in kit, all on this circuit with the decks
      - 2.14 mV over 20 samples (-4.69 to 3.32 mV)
    * - dc, density error
      - 0.078, 0.039, 0, 0.156 and 0.117% at -0.9, -0.45, 0, 0.45 and 0.9 V
-     - 0.039% at 0.45 V
-     - 0.039% at 0.45 V
+     - 0.039% at 0.45 V, 0.117% at -0.9 V
+     - 0.039% at 0.45 V, 0.078% at 0.9 V
 
-No run made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV at tt, 0.64 mV
-at slow_cold (dc at 0.45 V) and 0.20 mV at fast_hot, and in dc x1 reached at most 0.83 V and x2 at most
-0.61 V. Offset at tt is from `make modulator` in that CI and is the same, sample for sample, as the
+No run made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV at tt, 1.94 mV
+at slow_cold (dc at -0.9 V) and 0.24 mV at fast_hot (dc at 0.9 V), and in dc x1 reached at most 0.83 V
+and x2 at most 0.67 V (slow_cold, -0.9 V). Offset at tt is from `make modulator` in that CI and is the same, sample for sample, as the
 scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
 fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C -j 2`, both
 corners at once beside the sine (Sine of the drawn circuit), and took 59 and 66 minutes of wall time
 for fast_hot and slow_cold. An earlier pair of these runs was stopped after ten samples so that CI could
 finish. Its sigma over those ten (2.87 and 2.62 mV) and its extremes are those of the first ten samples
 here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV
-at fast_hot in them. dc at the other inputs at slow_cold and fast_hot was not run on this circuit.
+at fast_hot in them. dc at -0.9 V at slow_cold and at 0.9 V at fast_hot ran by `tclsh
+scripts/modulator.tcl` (the script of `make modulator`) beside the offset runs and CI, and took 5,106
+and 4,302 s. dc at -0.45, 0 and 0.9 V at slow_cold and at -0.9, -0.45 and 0 V at fast_hot was not run
+on this circuit.
 
 CI on a fresh clone of commit 5cea79c, at its landing, passed in 5,489 s (91 min 29 s).
 
