@@ -859,24 +859,20 @@ figure, 80.34 dB, is from the all-schematic circuit of commit 3a987cb.
 Sign-off status of this circuit
 -------------------------------
 
-CI on a fresh clone of commit 3beece4 beside the shared folder, with an empty HOME (`.ci/run`), took
-7,268 s (2 h 1 min 8 s) of wall time on the eight cores. `make test` now starts `make modulator` beside the official
-runs instead of after them. The withdrawn sine ran beside it for its first 35 minutes, two offset runs on two cores
-each (slow_cold and fast_hot, below) for its first 80 minutes and two cost measurements (Cost of a
-cycle) for about 30 minutes, so up to 25 simulations shared the cores, and the time is far from what
-CI takes alone, which was not measured in this session. It printed 66 passed, 0 failed,
-'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items
-passed (the lock compared and the start-up fault caught), and `make modulator` met every judged row in its 14 runs (dc runs of 528 cycles took 6,595 to 6,840 s, offset at tt 5,514 s on three cores). Every block row
-is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc: ota1 gain 70.12 dB at worst,
-unity gain 3.46 MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz
-66.53 dB over 20 samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us,
-trim range 12.56 mV and trim step 0.465 mV at the modulator input. Commit 9302f64, which only changes
-trimref_ac (section Trim sweep operating points), was run by `signoff sim` at the three corners. The
-commits after it change records and a comment. On a fresh clone of commit bda360b, `make unit
-drc-magic signoff` with an empty HOME and nothing else on the machine took 490 s: 66 passed, 0 failed,
-'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items
-passed and no operating point noted from the transient fallback. The whole `.ci/run` was not repeated
-on that commit, because its stand-in runs take longer than this session had left.
+CI on a fresh clone of commit 9ddbf4c beside the shared folder, with an empty HOME (`.ci/run`), took
+6,315 s (1 h 45 min 15 s) of wall time on the eight cores. The sine (Sine of the drawn circuit) ran on
+one core beside it for its whole length, and two dc runs (below) for its first 20 minutes, so up to 11
+simulations shared the cores. It printed 66 passed, 0 failed, 'magic drc errors: 0', SIGNOFF PASS for
+int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items passed (the lock compared and the start-up
+fault caught), and `make modulator` met every judged row in its 14 runs with the figures of the
+previous CI: dc runs of 528 cycles took 5,502 to 5,998 s, offset at tt 4,342 s on three cores, power
+377 to 423 s and trim_sign 735 to 784 s. CI on a fresh clone of commit 5cea79c, which differs from
+9ddbf4c only in records, passed at its landing in 5,489 s (91 min 29 s). Every block row is met at tt,
+slow_cold and fast_hot on the extracted ota1 and int1sc: ota1 gain 70.12 dB at worst, unity gain 3.46
+MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz 66.53 dB over 20
+samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us, trim range 12.56
+mV and trim step 0.465 mV at the modulator input, with no operating point noted from the transient
+fallback.
 
 The whole-modulator runs on the stand-in kit, all on this circuit with the decks as committed:
 
@@ -918,9 +914,8 @@ scripts/modulator.tcl` (the script of `make modulator`) beside the offset runs a
 and 4,302 s. dc at -0.45, 0 and 0.9 V at slow_cold and at -0.9, -0.45 and 0 V at fast_hot was not run
 on this circuit.
 
-CI on a fresh clone of commit 5cea79c, at its landing, passed in 5,489 s (91 min 29 s).
-
 CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
-needed about 700 CPU minutes under that load (an estimate from the CPU times read during the run), so
-eight cores cannot finish them within 60 minutes even alone, and the target is missed. The lever left
+need about 700 CPU minutes when eight simulations share the cores (an estimate from the CPU times read
+during a run), so eight cores cannot finish them within 60 minutes even alone, and the target of 60
+minutes is missed at 91 minutes. The lever left
 is the cost of a cycle (Cost of a cycle).

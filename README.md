@@ -99,7 +99,9 @@ notes, Cost of a cycle), so the 2,082 cycles of the sine take about 3 h 25 min t
 `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`) and `make drc-magic`,
 then `signoff run` on signoff/okemod.toml and signoff/int1.toml on the kit as installed, beside `make
 modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time), and prints
-`signoff/pending`. CI took 2 h 1 min with up to 25 simulations sharing the cores on eight cores (design notes, Sign-off status of this circuit). It
+`signoff/pending`. CI took 91 min at the landing of commit 5cea79c, and 1 h 45 min with
+the sine running beside it, against a target of 60 min that the cost of a cycle does not allow yet
+(design notes, Sign-off status of this circuit). It
 fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
