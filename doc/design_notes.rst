@@ -897,8 +897,8 @@ The whole-modulator runs on the stand-in kit, all on this circuit with the decks
      - 2.14 mV over 20 samples (-4.69 to 3.32 mV)
    * - dc, density error
      - 0.078, 0.039, 0, 0.156 and 0.117% at -0.9, -0.45, 0, 0.45 and 0.9 V
-     - 0.039% at 0.45 V, 0.117% at -0.9 V
-     - 0.039% at 0.45 V, 0.078% at 0.9 V
+     - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
+     - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
 
 No run made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV at tt, 1.94 mV
 at slow_cold (dc at -0.9 V) and 0.24 mV at fast_hot (dc at 0.9 V), and in dc x1 reached at most 0.83 V
@@ -909,10 +909,10 @@ corners at once beside the sine (Sine of the drawn circuit), and took 59 and 66 
 for fast_hot and slow_cold. An earlier pair of these runs was stopped after ten samples so that CI could
 finish. Its sigma over those ten (2.87 and 2.62 mV) and its extremes are those of the first ten samples
 here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV
-at fast_hot in them. dc at -0.9 V at slow_cold and at 0.9 V at fast_hot ran by `tclsh
-scripts/modulator.tcl` (the script of `make modulator`) beside the offset runs and CI, and took 5,106
-and 4,302 s. dc at -0.45, 0 and 0.9 V at slow_cold and at -0.9, -0.45 and 0 V at fast_hot was not run
-on this circuit.
+at fast_hot in them. dc at -0.9, 0 and 0.9 V at slow_cold and fast_hot ran by `tclsh
+scripts/modulator.tcl` (the script of `make modulator`), two beside the offset runs and CI and four
+beside the sine, and took 3,791 to 5,106 s. At 0 V both corners miss the ideal density by one bit of
+the 512 (0.195%). dc at -0.45 V at slow_cold and fast_hot was not run on this circuit.
 
 CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
 need about 700 CPU minutes when eight simulations share the cores (an estimate from the CPU times read

@@ -116,7 +116,8 @@ the drawn first integrator added findings 21 and 22.
        chgtol = 1e-13, which halves the time points, let a held decision latch flip at slow_cold and was
        not adopted.
      - iterations, time points and seconds per cycle and the CI time in the design notes (Cost of a cycle,
-       Sign-off status of this circuit). The target of 3 s per cycle is not met.
+       Sign-off status of this circuit). The targets of 3 s per cycle and of CI within 60 minutes are
+       not met (5.9 s per cycle on a lightly loaded core, CI 91 minutes).
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.

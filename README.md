@@ -55,15 +55,15 @@ except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make
 subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
 `signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
 errors, the drift of a held x1 and the state swings. Figures below are from the stand-in runs of this
-circuit (ota1 and int1sc extracted): `make modulator` in CI, and offset and two more dc inputs at slow_cold and
-fast_hot by `signoff sim` (design notes, Sign-off status of this circuit). dc at -0.45, 0 and 0.9 V at slow_cold and
-at -0.9, -0.45 and 0 V at fast_hot was not run on this circuit.
+circuit (ota1 and int1sc extracted): `make modulator` in CI, and offset and three more dc inputs at slow_cold and
+fast_hot by `signoff sim` (design notes, Sign-off status of this circuit). dc at -0.45 V at slow_cold and fast_hot was not
+run on this circuit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not run to the end on the drawn circuit | | |
 | total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
-| dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.117% (-0.9 and 0.45 V) | 0.078% (0.45 and 0.9 V) |
+| dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.195% (four inputs) | 0.195% (four inputs) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
 | offset_sigma | offset, 20 samples | at most 3 mV | 2.20 mV | 2.31 mV | 2.14 mV |
 | decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
