@@ -853,8 +853,18 @@ runs and CI beside it it had reached only about 41% of a core. It was stopped af
 time and 5,574 s of CPU time, which at the 5.4 to 7.5 s of CPU per cycle that this deck took under that
 load is about cycle 750 to 1,030 of the 2,082. The sine on the decks as committed (gear, KLU, default
 chgtol) takes about 2,082 cycles at 5.9 s on a lightly loaded core, about 3 h 25 min, and was not
-started again in this session. sine_sndr on the drawn circuit is therefore still not judged. Its last
-figure, 80.34 dB, is from the all-schematic circuit of commit 3a987cb.
+started again in that session.
+
+`make sine` was then started on commit 5cea79c, the decks as committed, as the first run of the next
+session. Offset at slow_cold and fast_hot (two cores each) ran beside it for its first hour, CI for
+the next 1 h 45 min, and four dc runs for its last hour, so it had a core of its own for little of
+its length. It had not finished when this record was written, after 4 h 17 min of wall time and
+3 h 46 min of CPU time. Its memory had then reached 93.8 MB against 62 MB for a dc run of the same
+circuit near cycle 480, which at the 332 stored time points of a cycle (dc at fast_hot, 175,476 in
+528 cycles), nine values of 8 bytes each, puts it near cycle 1,800 of the 2,080. That is an estimate
+from the process's memory, not a count. sine_sndr on the drawn circuit
+is therefore still not judged. Its last figure, 80.34 dB, is from the all-schematic circuit of commit
+3a987cb.
 
 Sign-off status of this circuit
 -------------------------------

@@ -61,7 +61,7 @@ run on this circuit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not run to the end on the drawn circuit | | |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not run to the end on the drawn circuit (about cycle 1,800 of 2,080 reached) | | |
 | total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
 | dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.195% (four inputs) | 0.195% (four inputs) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
