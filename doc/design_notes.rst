@@ -858,13 +858,15 @@ started again in that session.
 `make sine` was then started on commit 5cea79c, the decks as committed, as the first run of the next
 session. Offset at slow_cold and fast_hot (two cores each) ran beside it for its first hour, CI for
 the next 1 h 45 min, and four dc runs for its last hour, so it had a core of its own for little of
-its length. It had not finished when this record was written, after 4 h 17 min of wall time and
-3 h 46 min of CPU time. Its memory had then reached 93.8 MB against 62 MB for a dc run of the same
-circuit near cycle 480, which at the 332 stored time points of a cycle (dc at fast_hot, 175,476 in
-528 cycles), nine values of 8 bytes each, puts it near cycle 1,800 of the 2,080. That is an estimate
-from the process's memory, not a count. sine_sndr on the drawn circuit
-is therefore still not judged. Its last figure, 80.34 dB, is from the all-schematic circuit of commit
-3a987cb.
+its length. It took 4 h 38 min of wall time and about 4 h 5 min of CPU time and stored 657,591
+time points. It gave 79.09 dB at -6 dBFS (row at least 65 dB, 83.79 dB on the bits the loop applied)
+with no wrong decision, but it missed two rows of its own: one bitstream error in 2,048 cycles
+(sine_bs_errors, at most 0) and a held x1 that moved by 389.8 mV between the end of p2 and the next
+strobe (sine_x1_hold, at most 30 mV). A move of that size is what a decision latch that flips while
+it should hold gives, the failure seen at slow_cold with chgtol = 1e-13 (chgtol in the whole-modulator
+decks), but the cycle and its cause were not looked at before this record was written, and no fix is
+made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck prints
+no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a cycle).
 
 Sign-off status of this circuit
 -------------------------------

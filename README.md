@@ -61,16 +61,17 @@ run on this circuit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 80.34 dB, all-schematic circuit (commit 3a987cb); not run to the end on the drawn circuit (about cycle 1,800 of 2,080 reached) | | |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 79.09 dB (80.34 dB on the all-schematic circuit) | | | | |
 | total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
 | dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.195% (four inputs) | 0.195% (four inputs) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
 | offset_sigma | offset, 20 samples | at most 3 mV | 2.20 mV | 2.31 mV | 2.14 mV |
-| decision errors, bitstream errors | every whole-modulator bench | 0 | 0 | 0 | 0 |
-| x1 hold | every whole-modulator bench | at most 30 mV | 0.26 mV | 1.94 mV | 0.24 mV |
+| decision errors, bitstream errors | every whole-modulator bench | 0 | 0, except one bitstream error in the sine (missed) | 0 | 0 |
+| x1 hold | every whole-modulator bench | at most 30 mV | 0.26 mV, except 389.8 mV once in the sine (missed) | 1.94 mV | 0.24 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
-stand-in kit) on the all-schematic circuit of commit 3a987cb at tt, SNDR 80.34 dB in the 1 kHz band.
+stand-in kit) on this circuit (commit 5cea79c, ota1 and int1sc extracted) at tt, SNDR 79.09 dB in the 1 kHz band. The
+same run missed sine_bs_errors (1) and sine_x1_hold (389.8 mV), which are open in `signoff/pending`.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
@@ -94,7 +95,8 @@ openvaf, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signo
 
 `make sine` builds the stand-in kit in build/kit and runs the sine on one core. On the all-schematic
 circuit it took 3 h 23 min with one or two other simulations on the machine and 4 h 42 min with the
-cores shared by about ten. A cycle of this circuit costs about 5.9 s on a lightly loaded core (design
+cores shared by about ten, and on the drawn circuit 4 h 38 min with up to eleven simulations beside it
+for part of its length. A cycle of this circuit costs about 5.9 s on a lightly loaded core (design
 notes, Cost of a cycle), so the 2,082 cycles of the sine take about 3 h 25 min there. `make test` runs
 `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`) and `make drc-magic`,
 then `signoff run` on signoff/okemod.toml and signoff/int1.toml on the kit as installed, beside `make
