@@ -862,10 +862,12 @@ its length. It took 4 h 38 min of wall time and about 4 h 5 min of CPU time and 
 time points. It gave 79.09 dB at -6 dBFS (row at least 65 dB, 83.79 dB on the bits the loop applied)
 with no wrong decision, but it missed two rows of its own: one bitstream error in 2,048 cycles
 (sine_bs_errors, at most 0) and a held x1 that moved by 389.8 mV between the end of p2 and the next
-strobe (sine_x1_hold, at most 30 mV). A move of that size is what a decision latch that flips while
-it should hold gives, the failure seen at slow_cold with chgtol = 1e-13 (chgtol in the whole-modulator
-decks), but the cycle and its cause were not looked at before this record was written, and no fix is
-made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck prints
+strobe (sine_x1_hold, at most 30 mV). Both come from one cycle, the 1,984th counted: dp read 0 at the
+end of p2, the bit at the read point was 1, and x1 went from +0.187 V at the end of p2 to -0.203 V at
+the next strobe with the adder at -0.219 V. The held decision therefore changed at or after the end of
+p2 while charge still moved into integrator 1, the failure seen at slow_cold with chgtol = 1e-13
+(chgtol in the whole-modulator decks), here on the decks as committed. Its cause in the latch or the
+clock phases was not found before this record was written, and no fix is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck prints
 no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a cycle).
 
 Sign-off status of this circuit
