@@ -855,8 +855,7 @@ load is about cycle 750 to 1,030 of the 2,082. The sine on the decks as committe
 chgtol) takes about 2,082 cycles at 5.9 s on a lightly loaded core, about 3 h 25 min, and was not
 started again in that session.
 
-`make sine` was then started on commit 5cea79c, the decks as committed, as the first run of the next
-session. Offset at slow_cold and fast_hot (two cores each) ran beside it for its first hour, CI for
+`make sine` was then started again on commit 5cea79c, the decks as committed. Offset at slow_cold and fast_hot (two cores each) ran beside it for its first hour, CI for
 the next 1 h 45 min, and four dc runs for its last hour, so it had a core of its own for little of
 its length. It took 4 h 38 min of wall time and about 4 h 5 min of CPU time and stored 657,591
 time points. It gave 79.09 dB at -6 dBFS (row at least 65 dB, 83.79 dB on the bits the loop applied)
@@ -865,10 +864,12 @@ with no wrong decision, but it missed two rows of its own: one bitstream error i
 strobe (sine_x1_hold, at most 30 mV). Both come from one cycle, the 1,984th counted: dp read 0 at the
 end of p2, the bit at the read point was 1, and x1 went from +0.187 V at the end of p2 to -0.203 V at
 the next strobe with the adder at -0.219 V. The held decision therefore changed at or after the end of
-p2 while charge still moved into integrator 1, the failure seen at slow_cold with chgtol = 1e-13
-(chgtol in the whole-modulator decks), here on the decks as committed. Its cause in the latch or the
-clock phases was not found before this record was written, and no fix is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck prints
-no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a cycle).
+p2 while charge still moved into integrator 1. That is the same kind of failure as the latch flip at
+slow_cold with chgtol = 1e-13 (chgtol in the whole-modulator decks), here on the decks as committed.
+Its cause in the latch or the clock phases was not found before this record was written, and no fix
+is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck
+prints no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a
+cycle).
 
 Sign-off status of this circuit
 -------------------------------
@@ -914,16 +915,16 @@ The whole-modulator runs on the stand-in kit, all on this circuit with the decks
      - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
      - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
 
-No run made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV at tt, 1.94 mV
-at slow_cold (dc at -0.9 V) and 0.24 mV at fast_hot (dc at 0.9 V), and in dc x1 reached at most 0.83 V
-and x2 at most 0.67 V (slow_cold, -0.9 V). Offset at tt is from `make modulator` in that CI and is the same, sample for sample, as the
-scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
+No run in this table made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV
+at tt, 1.94 mV at slow_cold (dc at -0.9 V) and 0.24 mV at fast_hot (dc at 0.9 V), and in dc x1 reached
+at most 0.83 V and x2 at most 0.67 V (slow_cold, -0.9 V). The sine (Sine of the drawn circuit) made
+one bitstream error and moved the held x1 by 389.8 mV. Offset at tt is from `make modulator` in that
+CI and is the same, sample for sample, as the scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
 fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C -j 2`, both
 corners at once beside the sine (Sine of the drawn circuit), and took 59 and 66 minutes of wall time
 for fast_hot and slow_cold. An earlier pair of these runs was stopped after ten samples so that CI could
 finish. Its sigma over those ten (2.87 and 2.62 mV) and its extremes are those of the first ten samples
-here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV
-at fast_hot in them. dc at -0.9, 0 and 0.9 V at slow_cold and fast_hot ran by `tclsh
+here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV at fast_hot in them. dc at -0.9, 0 and 0.9 V at slow_cold and fast_hot ran by `tclsh
 scripts/modulator.tcl` (the script of `make modulator`), two beside the offset runs and CI and four
 beside the sine, and took 3,791 to 5,106 s. At 0 V both corners miss the ideal density by one bit of
 the 512 (0.195%). dc at -0.45 V at slow_cold and fast_hot was not run on this circuit.
@@ -931,5 +932,4 @@ the 512 (0.195%). dc at -0.45 V at slow_cold and fast_hot was not run on this ci
 CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
 need about 700 CPU minutes when eight simulations share the cores (an estimate from the CPU times read
 during a run), so eight cores cannot finish them within 60 minutes even alone, and the target of 60
-minutes is missed at 91 minutes. The lever left
-is the cost of a cycle (Cost of a cycle).
+minutes is missed at 91 minutes. The lever left is the cost of a cycle (Cost of a cycle).

@@ -55,13 +55,13 @@ except for PSP compiled from the kit's own Verilog-A with Newton limiting (`make
 subset, `make modulator-full` for every corner). The official `signoff run` lists these rows in
 `signoff/pending`. Every whole-modulator bench also prints its loop health: decision errors, bitstream
 errors, the drift of a held x1 and the state swings. Figures below are from the stand-in runs of this
-circuit (ota1 and int1sc extracted): `make modulator` in CI, and offset and three more dc inputs at slow_cold and
-fast_hot by `signoff sim` (design notes, Sign-off status of this circuit). dc at -0.45 V at slow_cold and fast_hot was not
-run on this circuit.
+circuit (ota1 and int1sc extracted): `make modulator` in CI, `make sine`, and offset and three more dc
+inputs at slow_cold and fast_hot by `signoff sim` (design notes, Sign-off status of this circuit). dc at
+-0.45 V at slow_cold and fast_hot was not run on this circuit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 79.09 dB (80.34 dB on the all-schematic circuit) | | | | |
+| sine_sndr | sine, -6 dBFS at 250 Hz, 2,048 cycles | at least 65 dB | 79.09 dB (80.34 dB on the all-schematic circuit) | | |
 | total_power | power | at most 260 uW | 80.79 uW | 52.63 uW | 118.12 uW |
 | dc_transfer | dc, 512 cycles, worst of the inputs run | at most 1% | 0.156% (five inputs) | 0.195% (four inputs) | 0.195% (four inputs) |
 | trim_sign | trim_sign, code 16 to 48 | 12.4 to 16 mV | 13.64 mV | 13.60 mV | 13.78 mV |
@@ -70,8 +70,9 @@ run on this circuit.
 | x1 hold | every whole-modulator bench | at most 30 mV | 0.26 mV, except 389.8 mV once in the sine (missed) | 1.94 mV | 0.24 mV |
 
 The sine spectrum below comes from `make sine` (`signoff sim signoff/okemod.toml sine --corner tt` on the
-stand-in kit) on this circuit (commit 5cea79c, ota1 and int1sc extracted) at tt, SNDR 79.09 dB in the 1 kHz band. The
-same run missed sine_bs_errors (1) and sine_x1_hold (389.8 mV), which are open in `signoff/pending`.
+stand-in kit) on this circuit (commit 5cea79c, ota1 and int1sc extracted) at tt, SNDR 79.09 dB in the
+1 kHz band. The same run missed sine_bs_errors (1) and sine_x1_hold (389.8 mV), which are open in
+`signoff/pending`.
 
 ![Sine spectrum](doc/sine_spectrum.png)
 
@@ -95,16 +96,15 @@ openvaf, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 and the `signo
 
 `make sine` builds the stand-in kit in build/kit and runs the sine on one core. On the all-schematic
 circuit it took 3 h 23 min with one or two other simulations on the machine and 4 h 42 min with the
-cores shared by about ten, and on the drawn circuit 4 h 38 min with up to eleven simulations beside it
-for part of its length. A cycle of this circuit costs about 5.9 s on a lightly loaded core (design
+cores shared by about ten, and on the drawn circuit 4 h 38 min with up to eleven simulations beside
+it for part of its length. A cycle of this circuit costs about 5.9 s on a lightly loaded core (design
 notes, Cost of a cycle), so the 2,082 cycles of the sine take about 3 h 25 min there. `make test` runs
 `make unit` (the DFT, bitstream and verdict tests, one line `N passed, N failed`) and `make drc-magic`,
 then `signoff run` on signoff/okemod.toml and signoff/int1.toml on the kit as installed, beside `make
 modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time), and prints
-`signoff/pending`. CI took 91 min at the landing of commit 5cea79c, and 1 h 45 min with
-the sine running beside it, against a target of 60 min that the cost of a cycle does not allow yet
-(design notes, Sign-off status of this circuit). It
-fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
+`signoff/pending`. CI took 91 min at the landing of commit 5cea79c, and 1 h 45 min with the sine
+running beside it, against a target of 60 min that the cost of a cycle does not allow yet (design
+notes, Sign-off status of this circuit). It fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
 specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
