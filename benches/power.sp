@@ -37,15 +37,19 @@ xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda v
 cbs bs 0 20f
 
 * gear, because trap lets a held x1 drift by millivolts
-.option method=gear klu
+* chgtol 1e-13 takes a fifth off the Newton iterations; the step bound of 50 ns keeps the
+* truncation check able to see a jump, which after a 220 ns hold step it missed and let the
+* solver cross a held latch (design notes, Steps in the hold phases)
+.option method=gear klu chgtol=1e-13
 .save i(vdda) i(vddd) v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set num_threads=1
 let tstep = tclk/16
 let tstop = (settle + count + 1) * tclk
+let tmax = 50n
 let tfrom = settle * tclk
 let tto = (settle + count) * tclk
-tran $&tstep $&tstop uic
+tran $&tstep $&tstop 0 $&tmax uic
 meas tran ianalog avg i(vdda) from=$&tfrom to=$&tto
 meas tran idigital avg i(vddd) from=$&tfrom to=$&tto
 let total_uw = -1e6 * (ianalog * vddalevel + idigital * vdddlevel)

@@ -38,17 +38,21 @@ xdut vinp vinn vrefp vrefn clk cal trim0 trim1 trim2 trim3 trim4 trim5 bs vdda v
 cbs bs 0 20f
 
 * gear, because trap lets a held x1 drift by millivolts
-.option method=gear klu
+* chgtol 1e-13 takes a fifth off the Newton iterations; the step bound of 50 ns keeps the
+* truncation check able to see a jump, which after a 220 ns hold step it missed and let the
+* solver cross a held latch (design notes, Steps in the hold phases)
+.option method=gear klu chgtol=1e-13
 .save v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set num_threads=1
 let tstep = tclk/16
 let tstop = (settle + count + 1) * tclk
-tran $&tstep $&tstop uic
+let tmax = 50n
+tran $&tstep $&tstop 0 $&tmax uic
 linearize v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata wave16.txt v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 alter vt5 dc = $&vdddlevel
-tran $&tstep $&tstop uic
+tran $&tstep $&tstop 0 $&tmax uic
 linearize v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata wave48.txt v(bs) v(xdut.dp) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
