@@ -4,7 +4,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 KIT := $(abspath $(BUILD)/kit)
 
-.PHONY: all unit test signoff pending kit sine lock clean modulator modulator-full layout drc-magic layout-png
+.PHONY: all unit test signoff pending kit sine lock clean modulator modulator-full layout drc-magic layout-png flow logic datasheet-plots
 
 all: sine
 
@@ -68,6 +68,26 @@ kit: $(BUILD)/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 
 $(BUILD)/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi: kit/psp103_limit.patch scripts/kit.tcl
 	tclsh scripts/kit.tcl $(PDK_ROOT) kit/psp103_limit.patch $(BUILD)
+
+# trim-search logic in Icarus, each bench in its own out folder
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic_reset --out $(BUILD)/logic/reset
+	$(SIGNOFF) sim $(CONFIG) logic_bench --out $(BUILD)/logic/bench
+
+# trim-search logic through the stock OpenROAD flow, slack at both library corners
+flow:
+	tclsh scripts/flow.tcl
+
+# datasheet plots, each from its own recorded run on the kit as installed
+DATASHEET := $(BUILD)/datasheet
+
+datasheet-plots:
+	-$(SIGNOFF) sim $(CONFIG) model_sndr --out $(DATASHEET)/model_sndr
+	tclsh scripts/plot_sndr.tcl $(DATASHEET)/model_sndr/spec/model_sndr doc/model_sndr.png \
+		"Okemod real-number model, parameters from block simulations (ota1 and int1sc extracted)\n$(SIGNOFF) sim $(CONFIG) model_sndr, corners tt, slow_cold, fast_hot"
+	-$(SIGNOFF) sim $(CONFIG) trim_search -j 4 --out $(DATASHEET)/trim_search
+	tclsh scripts/plot_trim.tcl $(DATASHEET)/trim_search/spec/trim_search tt doc/trim_transfer.png \
+		"Okemod trim transfer, ota1 and int1sc extracted, trim DAC schematic, tt\n$(SIGNOFF) sim $(CONFIG) trim_search --corner tt"
 
 # transistor-level sine at tt on the stand-in kit, its SNDR and spectrum
 sine: kit layout

@@ -871,6 +871,187 @@ is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows th
 prints no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a
 cycle).
 
+Steps in the hold phases
+------------------------
+
+The held decision that changed in the sine was traced on the one case that repeats it in a short run:
+sample 18 of the offset deck at slow_cold with chgtol = 1e-13 (chgtol in the whole-modulator decks),
+its deck taken from `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner slow_cold` and
+run by hand with ngspice on one thread, every comparator, latch and phase node saved at each time
+step. In the first counted cycle x1 was still settling, 0.9 us into p2, from 1.31 V towards zero at
+about 1.2 V/us. The solver took a step of 219 ns, and then one of 3.1 ns in which the StrongARM's
+outputs exchanged their states (o1 from 0 to 2.27 V, o2 from 3.0 to 0.42 V), the NOR latch followed,
+and x1 fell by 1.10 V. That is 1.1 mA into the 3 pF of Ci1 from an amplifier with a 15 uA tail, and
+nothing in the circuit switched at that time, so the step is not a solution of the circuit. It was
+accepted because the truncation check judges a step by the divided differences over the last few
+points, which after a long step are dominated by that step, so a jump inside a short step that follows
+it reads as a small error. The sine's error on the decks as committed (Sine of the drawn circuit) has
+the same signature: a held decision that changed with nothing switching, and a move of x1 that no
+amplifier current can make.
+
+The fix bounds the step. Four runs of that sample went side by side on an otherwise idle machine,
+each over its 49 cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Newton iterations
+     - time points (rejected)
+     - seconds
+     - held decision
+   * - gear and KLU, as committed before
+     - 125,947
+     - 22,928 (6,775)
+     - 339
+     - held
+   * - the same with a 50 ns step bound
+     - 125,915
+     - 24,580 (6,492)
+     - 349
+     - held
+   * - chgtol = 1e-13
+     - 96,899
+     - 11,344 (3,335)
+     - 253
+     - crossed in the first counted cycle, x1 moved by 1.21 V
+   * - chgtol = 1e-13 and a 50 ns step bound
+     - 97,644
+     - 13,680 (3,239)
+     - 261
+     - held
+
+The bound costs no Newton iterations, because a hold phase already takes only a few cheap points,
+and with it chgtol = 1e-13 held the decision that it had crossed without it, with 22% fewer
+iterations than the decks as committed. Every whole-modulator deck (offset, power, sine, dc and
+trim_sign) now runs with chgtol = 1e-13 and a maximum step of 50 ns, and the sine deck prints its
+iteration and time-point counts.
+
+The pair was judged against the decks without it on the stand-in kit, with the sine running beside
+(commit e44deaf):
+
+- offset at tt, 20 samples (`PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner tt -j
+  3`): sigma 2.21 mV (-4.79 to 3.54 mV) against 2.20 mV (-4.77 to 3.53 mV). The nine samples that the
+  interrupted CI of commit c3397d0 had finished on the old decks agree within 0.029 mV each (mean
+  difference -0.018 mV). No decision or bitstream error, held x1 at most 0.233 mV.
+- offset at slow_cold, 20 samples, the corner where chgtol alone crossed a held latch: sigma 2.31 mV
+  (-4.94 to 3.76 mV) against 2.31 mV (-4.94 to 3.78 mV), no decision or bitstream error, held x1 at
+  most 0.415 mV.
+- dc at tt and 0.45 V, 512 cycles (`... dc --corner tt --at vin=0.45`): density error 0.039% against
+  0.156% on the old decks (0.6 of a bit), no decision or bitstream error, held x1 0.219 mV, x1 at most
+  0.76 V and x2 at most 0.48 V.
+- comparator_tr keeps its own fine step (1 ns maximum and reltol = 1e-4), and was judged with chgtol
+  in the section chgtol in the whole-modulator decks: decision times within 0.03 ns at every corner.
+
+The cost was read on the power deck at tt, by hand on one thread with `rusage all` at 88 us (the 10 us
+supply ramp and 20 cycles), both decks side by side beside the sine and two other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - Newton iterations per cycle
+     - time points per cycle (rejected)
+     - seconds per cycle
+   * - gear and KLU, as committed before
+     - 2,409
+     - 448 (130)
+     - 6.05
+   * - chgtol = 1e-13 and a 50 ns step bound
+     - 2,017
+     - 279 (65)
+     - 4.83
+
+Per cycle these are the ramp and 20 cycles divided by 22.6, so they read a little higher than the
+figures over cycles 20 to 40 of Cost of a cycle.
+
+Real-number model
+-----------------
+
+The model (model/okemod_model.sv) keeps the charge on each integrator's summing node with finite gain,
+the top-plate and summing-node parasitics, slew followed by linear settling in each phase, the adder's
+capacitor ratios and the comparator's offset, and draws kT/C noise of Cs1, Cs2 and the adder, ota1's
+sampled thermal noise, ota1's flicker noise as a sum of Lorentzians and ota2's thermal noise from one
+seeded generator. scripts/model_params.tcl takes every parameter from block simulations at the run's
+corner: the cap_cmim unit values from a 1 MHz AC run, and for each amplifier, in the fixtures of
+ota1_ac and ota2_ac at code 32, .noise in the p1 network, AC in both phase networks and a 0.5 V input
+step in p2. The summing-node and top-plate parasitics follow from the two feedback factors, and the
+thermal and flicker densities from a fit at 100 Hz and 100 kHz.
+
+- A save list ahead of .noise emptied the noise plot, and ngspice then reported 'Too many iterations
+  without convergence' with no data. The decks run .noise first and save nothing.
+- At tt the model gives 83.41 dB at -6 dBFS and 80.7 dB at -3 dBFS, and 83.5 dB at -6 dBFS with its
+  noise switched off, so quantization noise (about 35 uV rms in band) dominates the circuit's own
+  (about 21 uV). The noise budget's 21 uV of quantization noise and peak near -3 dBFS are optimistic,
+  and the stretch row of 82 dB keeps only 1.4 to 2 dB. Ten times the flicker density gives 70.8 dB,
+  so the noise path acts as budgeted.
+- The second planted circuit fault had to move a figure of the model. A bleeder of ota1 sized to lose
+  its starving cannot, because ota1 is simulated from its layout and a schematic patch leaves it alone.
+  ota1's bias left at one finger (a fifth of its current) gave 1.58 MHz and 0.96 V/us and still 83.76
+  dB, since settling stays complete, and the adder's Cf2 drawn at the Cf0 size gave 74.2 to 75.2 dB,
+  too close to the limit to be caught reliably. Both Ci2 capacitors drawn at the Cs2 size (c2 = 1, so
+  a2 c1 c2 = 2) gave 51.3, 51.6 and 50.9 dB at tt, slow_cold and fast_hot, and is the planted fault
+  int2sc_ci2_size.
+
+The dc bench runs the model beside the transistors: its post script takes the corner lines of the
+run's own deck, extracts the parameters at that corner and counts the model's ones over the same 16 +
+512 cycles at the same input. At tt and 0.45 V the model read 0.64844 against 0.65039 on transistors,
+a gap of 0.195% (one bit of 512). The official run cannot converge the transistor half, so the row
+stays open there.
+
+Trim-search logic
+-----------------
+
+rtl/trim_search.sv searches six bits from code 32, each after 64 cycles of settling, with a count of
+16,384 cycles, and then counts the neighbouring code on the side that the last count points to. The
+last trial code is always odd, so only an upper neighbour can wrap, after code 63, and there the
+search ends without the seventh count. Yosys reads it into 71 flip-flops with no latch.
+
+- With a plain comparison of the two counts' distances from half scale, the count error left code 1
+  or 62 for offsets beyond the trim range. The distances are now compared only when the two counts
+  straddle half scale. Otherwise the neighbour is kept, because the transfer is monotonic, and an
+  offset beyond the range ends exactly on code 0 or 63.
+- The count error is the change of x1 over the count divided by c1 N. Near zero input x1 stays within
+  5/6 V on the ideal loop, so one count errs by at most 0.31 mV at the input, and the model showed
+  0.26 mV at most. The architecture's 0.2 mV is low, and two counts can disagree by more than one step,
+  so the residual can reach one step, still inside 0.8 mV.
+
+logic_bench (scripts/logic_bench.tcl) runs the logic around the model for fourteen offsets across
+the trim range and beyond both ends and two unequal trim tables from tests/cases. It counts the same
+windows itself, replays the search and requires the exact trial code in each window, the final code,
+the search length, cal high and done low throughout, the code held for 3,000 cycles after done, and a
+final code nearest zero or within twice the count error of the nearest. One case runs with the
+model's noise on. logic_reset fails on any output left at x or z after reset. The planted fault
+trim_search_neighbour inverts the last keep-or-reject decision and gives 14, 1 and 1 failures.
+
+Logic flow
+----------
+
+scripts/flow.tcl runs the stock ORFS flow on sg13g2_stdcell with CORNERS = slow fast
+(slow_1p08V_125C and fast_1p32V_m40C), a 3,906.25 ns clock and a 5% derate, then the kit's maximal
+KLayout rule deck, and reads setup and hold slack with OpenSTA on the final database with one corner
+loaded at a time. The inputs get 70% of the cycle, since bs changes after the strobe while clk is low,
+and the outputs 25%.
+
+- With CTS_BUF_DISTANCE = 100 the clock root drove 16 sinks, twice the Liberty fanout limit. 50 leaves
+  no slew, load or fanout violation at either corner.
+- The maximal deck reports 12 items of its global density and 800 um coverage rules on this small
+  block. Those rules hold for a whole chip after its fill, so flow.tcl leaves them out of
+  route_drc_violations and prints their count beside it. Every other rule, the router's errors and
+  the antenna violations are counted.
+- The platform's default fill, decap cells included, left no other rule item.
+
+Trim search on the model
+------------------------
+
+trim_search runs the trim bench's own deck (benches/trim.sp) on the corner and sample through
+signoff's netlist, so the search sees each sample's transfer from ota1, the trim DAC, trimref, bias and
+the extracted int1sc, referred to the input as the trim bench refers it. It then extracts the model's
+parameters at the corner and runs the logic's search on the model with that transfer, and prints the
+offset at the code found as residual_mv. Two samples at tt gave 0.18 and 0.36 mV, with the best codes
+0.06 mV and less from zero. A search of 115,136 cycles took 39 s of vvp with the model's noise on,
+about 340 us per cycle, so the 60 runs of this row cost most of the bench's time.
+
 Sign-off status of this circuit
 -------------------------------
 

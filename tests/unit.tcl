@@ -207,6 +207,85 @@ expect_error verdict_no_log {::verdict::rows [file join $root tests cases absent
 expect_error verdict_twice {::verdict::rows [file join $root tests cases verdicts_twice.txt] {total_power}} {*printed twice*}
 expect_error verdict_nothing {::verdict::all_met {}} {*no rows*}
 
+# model parameters: capacitors per net pair, either plate order, continued lines
+source [file join $root lib model.tcl]
+set model_cells [read [set channel [open [file join $root tests cases model_cells.spice]]]][close $channel]
+expect model_caps_pair {::model::capacitors $model_cells int1sc topp botp} {[llength $result] == 2 && abs([lindex $result 1 0] - 11.49e-6) < 1e-12}
+expect model_caps_other_pair {::model::capacitors $model_cells int1sc outp gn} {[llength $result] == 1}
+expect model_caps_continued {::model::capacitors $model_cells adder outp bu1} {abs([lindex $result 0 1] - 5.77e-6) < 1e-12}
+expect_error model_caps_absent {::model::capacitors $model_cells int1sc gn vss} {*no cap_cmim*}
+expect_error model_caps_no_cell {::model::capacitors $model_cells int2sc topp botp} {*0 times*}
+expect_error model_caps_garbled {::model::capacitors $model_cells broken topp botp} {*not a spice number*}
+expect model_spice_number {list [::model::spice_number 2.5meg] [::model::spice_number 50f] [::model::spice_number 1e9]} {$result eq {2500000.0 5e-14 1000000000.0}}
+
+# model parameters: figures from a log, each exactly once
+proc model_log {name} {
+    set channel [open [file join $::root tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+expect model_log_values {::model::log_values [model_log model_log.txt] {ota1_gain_p2 ota1_beta_p2}} {[dict get $result ota1_gain_p2] == 3371.96 && [dict get $result ota1_beta_p2] == 0.7097}
+expect_error model_log_missing {::model::log_values [model_log model_log.txt] {ota1_gain_p2 ota1_slew_rise}} {*ota1_slew_rise was not printed*}
+expect_error model_log_twice {::model::log_values [model_log model_log_twice.txt] {ota1_gain_p2}} {*printed twice*}
+expect_error model_log_garbled {::model::log_values [model_log model_log_garbled.txt] {ota1_gain_p2}} {*not a positive number*}
+expect model_log_errors {llength [::model::spice_errors [model_log model_log_failed.txt]]} {$result == 2}
+expect model_log_clean {llength [::model::spice_errors [model_log model_log.txt]]} {$result == 0}
+
+# model parameters: thermal and flicker from two densities, 30 nV and 7 uV at 1 hz
+set thermal 30e-9
+set flicker 7e-6
+proc model_noise_density {f} {expr {sqrt($::thermal ** 2 + $::flicker ** 2 / $f)}}
+expect model_noise_fit {::model::noise_fit 100.0 [model_noise_density 100.0] 1e5 [model_noise_density 1e5]} {abs([lindex $result 0] / 30e-9 - 1) < 1e-9 && abs([lindex $result 1] / 7e-6 - 1) < 1e-9}
+expect_error model_noise_rising {::model::noise_fit 100.0 1e-8 1e5 2e-8} {*fit no thermal*}
+expect_error model_noise_order {::model::noise_fit 1e5 1e-8 100.0 2e-8} {*not ordered*}
+expect model_parasitics {::model::parasitics 3.0 1.0 [expr {3.0 / 3.128}] [expr {3.0 / 4.224}]} {abs([lindex $result 0] - 0.096) < 1e-9 && abs([lindex $result 1] - 0.128) < 1e-9}
+expect_error model_parasitics_negative {::model::parasitics 3.0 1.0 0.96 0.8} {*negative parasitic*}
+expect model_slew_rise_slower {::model::slew 2.0e6 3.0e6} {$result == 2.0e6}
+expect model_slew_fall_slower {::model::slew 3.0e6 2.0e6} {$result == 2.0e6}
+expect_error model_slew_missing {::model::slew 3.0e6 0.0} {*both be positive*}
+expect model_overrides {::model::overrides {A1 3371.96 SEED 3}} {$result eq "#(.A1(3.371960e+03),.SEED(3))"}
+expect_error model_overrides_garbled {::model::overrides {A1 fast}} {*not a number*}
+
+# model parameters: bitstream records
+expect model_bits {::model::read_bits [file join $root tests cases model_bits.txt] 8} {$result eq {-1.0 1.0 1.0 -1.0 1.0 -1.0 -1.0 1.0}}
+expect_error model_bits_short {::model::read_bits [file join $root tests cases model_bits.txt] 9} {*8 bits, not 9*}
+expect_error model_bits_garbled {::model::read_bits [file join $root tests cases model_bits_garbled.txt] 8} {*other than 0 and 1*}
+expect_error model_bits_absent {::model::read_bits [file join $root tests cases absent.txt] 8} {*no bitstream*}
+
+# model: noiseless ones density at a dc input of each sign, and the offset of a trim code
+set model_build [file join $root build unit]
+file mkdir $model_build
+set model_program [file join $model_build model_dc.vvp]
+exec iverilog -g2012 -o $model_program [file join $root tests model_dc_tb.sv] [file join $root model okemod_model.sv]
+proc model_density {arguments} {
+    set output [exec vvp -n $::model_program {*}$arguments +settle=64]
+    if {![regexp {ones (\d+) of (\d+)} $output -> ones count]} {
+        error "model: no count in '$output'"
+    }
+    return [expr {double($ones) / $count}]
+}
+# input-referred offset in mV from a density at cal = 1
+proc model_offset {arguments} {
+    expr {1500.0 * (2.0 * [model_density [list +cal=1 +vin=0.4 +count=8192 {*}$arguments]] - 1.0)}
+}
+expect model_dc_positive {model_density {+vin=0.3 +cal=0 +trim=32 +count=4096}} {abs($result - 0.6) < 0.001}
+expect model_dc_negative {model_density {+vin=-0.3 +cal=0 +trim=32 +count=4096}} {abs($result - 0.4) < 0.001}
+expect model_trim_default_high {model_offset {+trim=63}} {abs($result - (1.5 + 31 * 0.43)) < 0.4}
+expect model_trim_default_low {model_offset {+trim=0}} {abs($result - (1.5 - 32 * 0.43)) < 0.4}
+expect model_trim_table {model_offset [list +trim=41 +trim_table=[file join $root tests cases model_trim_table.txt]]} {abs($result - 8.18) < 0.4}
+expect_error model_trim_garbled {model_offset [list +trim=41 +trim_table=[file join $root tests cases model_trim_table_garbled.txt]]} {*not 'code offset_mV'*}
+expect_error model_trim_repeated {model_offset [list +trim=41 +trim_table=[file join $root tests cases model_trim_table_repeated.txt]]} {*code 18 twice*}
+expect_error model_trim_absent {model_offset [list +trim=41 +trim_table=[file join $root tests cases absent.txt]]} {*no trim table*}
+
+# icarus figures: one integer line, else an error
+source [file join $root lib icarus.tcl]
+expect icarus_figure {::icarus::figure "case a\nfailures = 12\ndone" failures} {$result == 12}
+expect_error icarus_figure_missing {::icarus::figure "case a\ndone" failures} {*found 0*}
+expect_error icarus_figure_twice {::icarus::figure "failures = 3\nfailures = 0" failures} {*found 2*}
+expect_error icarus_figure_garbled {::icarus::figure "failures = three" failures} {*found 0*}
+expect_error icarus_figure_negative {::icarus::figure "failures = -1" failures} {*found 0*}
+
 foreach miss $misses {
     puts "known miss: $miss"
 }
