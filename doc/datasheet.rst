@@ -92,9 +92,11 @@ Performance
 Each figure is the worst over the corners, temperatures and samples that its row names, unless a
 single corner is given. The source column says where the figure comes from:
 
-- official run: `signoff run signoff/okemod.toml` on the kit as installed, in CI. ota1 and int1sc are
-  extracted from their layout (capacitance only), the other blocks are schematics.
-- stand-in: the same benches by `signoff sim` on the stand-in kit, whose PSP model alone differs from
+- official run: `signoff run signoff/okemod.toml` on the kit as installed, in the CI of commit f57b9a0
+  (block rows unchanged since the previous circuit). ota1 and int1sc are extracted from their layout
+  (capacitance only), the other blocks are schematics.
+- stand-in: the same benches by `signoff sim` on the stand-in kit (`make modulator` in that CI, `make
+  sine` and one offset run, design notes, Sign-off status of this circuit), whose PSP model alone differs from
   the installed kit by Newton limiting. The kit's compiled PSP cannot converge a whole-modulator
   transient, so every row of the whole modulator is judged there (design notes, Whole-modulator
   transient). ota1 and int1sc are extracted.
@@ -176,38 +178,38 @@ single corner is given. The source column says where the figure comes from:
      - stand-in, extracted
    * - total power
      - at most 260 uW
-     - 80.8 uW
+     - 80.98 uW
      - tt
      - stand-in, extracted
    * - transistor SNDR, -6 dBFS tone
      - at least 65 dB
-     - see Transistor spectrum
+     - 89.36 dB
      - tt
      - stand-in, extracted
    * - ones density against the ideal transfer, five DC inputs, 512 cycles
      - at most 1%
-     - 0.195%
-     - slow_cold and fast_hot, 0 V
+     - 0.156%
+     - fast_hot, 0.45 V
      - stand-in, extracted
    * - model ones density against the transistors, five DC inputs, 512 cycles
      - at most 1%
-     - 0.195%
-     - tt, 0.45 V, and slow_cold, -0.9 V
+     - 0.195% (one bit of 512)
+     - tt, and fast_hot at 0.45 V
      - model and stand-in
    * - peak SNDR, 23 Hz to 1 kHz
      - at least 74 dB
-     - 83.41 dB
+     - 81.85 dB
      - tt, at -6 dBFS
      - model
    * - peak SNDR goal (stretch)
      - at least 82 dB
-     - 83.41 dB
+     - 81.85 dB, missed
      - tt, at -6 dBFS
      - model
    * - offset left after the trim search, 20 samples
      - at most 0.8 mV
-     - see Trim search
-     - tt, slow_cold, fast_hot
+     - 0.334 mV
+     - slow_cold, sample 19
      - model, trim transfer from transistors
    * - trim-search logic bench failures
      - 0
@@ -249,10 +251,10 @@ Transistor spectrum
 .. image:: sine_spectrum.png
 
 The spectrum of a -6 dBFS tone at 250 Hz over 2,048 cycles, on transistors with ota1 and int1sc
-extracted, at tt on the stand-in kit (`make sine`, that is `signoff sim signoff/okemod.toml sine
---corner tt` with PDK_ROOT at the stand-in kit). The transient is noise-free, so the floor is
-quantization noise and distortion. The figure and its run are recorded in the design notes (Sine of
-the drawn circuit).
+extracted, at tt on the stand-in kit (`make sine` on commit e44deaf, that is `signoff sim
+signoff/okemod.toml sine --corner tt` with PDK_ROOT at the stand-in kit): 89.36 dB over the 1 kHz
+band, with no decision or bitstream error. The transient is noise-free, so the floor is quantization
+noise and distortion. The run is recorded in the design notes (Sine of the drawn circuit).
 
 SNDR against amplitude
 ----------------------
@@ -260,12 +262,15 @@ SNDR against amplitude
 .. image:: model_sndr.png
 
 SNDR of the real-number model over 23 Hz to 1 kHz against the input amplitude at each corner, each
-point a coherent tone over 32,768 cycles with a Hann window (`make datasheet-plots`, which runs
-`signoff sim signoff/okemod.toml model_sndr` on the kit as installed). The model takes the gain,
+point a coherent tone over 32,768 cycles with a Hann window (`make datasheet-plots` on commit f57b9a0,
+which runs `signoff sim signoff/okemod.toml model_sndr` on the kit as installed, with the figures of
+the official run in CI). The model takes the gain,
 bandwidth and slew of both amplifiers from AC and transient runs in their integrator networks, the
 capacitors from the netlist at the corner, and the thermal and flicker densities of each amplifier
 from .noise, so its noise is an estimate from .noise. The peak lies at -6 dBFS at every corner, where
-quantization noise still dominates the circuit's own (about 21 uV rms in band at tt).
+quantization noise still dominates the circuit's own (about 21 uV rms in band at tt). The peak is
+81.85 dB at tt, 82.49 dB at slow_cold and 82.00 dB at fast_hot, so the stretch goal of 82 dB is missed
+at tt by a noise draw's worth.
 
 Trim procedure
 --------------
@@ -321,11 +326,12 @@ Trim search
 .. image:: trim_transfer.png
 
 The offset at the modulator input at each of the 64 codes for 20 mismatch samples at tt, with ota1
-and int1sc extracted (`make datasheet-plots`, which runs `signoff sim signoff/okemod.toml trim_search
---corner tt` on the kit as installed). Each sample's transfer comes from one DC run of ota1 with the
-trim DAC, trim reference and bias, referred to the input by the top-plate capacitance measured in the
-same run. The search then runs on the model with that transfer, and the offset at the code it finds
-is the residual.
+and int1sc extracted, from the trim_search bench of the official run in the CI of commit f57b9a0,
+plotted by `tclsh scripts/plot_trim.tcl` (`make datasheet-plots` runs the bench itself). Each
+sample's transfer comes from one DC run of ota1 with the trim DAC, trim reference and bias, referred
+to the input by the top-plate capacitance measured in the same run. The search then runs on the model
+with that transfer, and the offset at the code it finds is the residual: at most 0.334 mV over the 60
+searches at tt, slow_cold and fast_hot (slow_cold, sample 19), and as little as 0.004 mV.
 
 Drawn first integrator
 ----------------------

@@ -871,6 +871,16 @@ is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows th
 prints no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a
 cycle).
 
+`make sine` was started a third time on commit e44deaf, with chgtol = 1e-13 and the 50 ns step bound
+(Steps in the hold phases), as soon as those decks were chosen. The offset and dc runs that judged
+them, the model, logic and flow work and then CI ran beside it, so up to about twenty processes shared
+the eight cores for much of its length, with the sine at a raised priority. It gave 89.36 dB at -6
+dBFS (sndr_applied_db 89.36 dB), no decision error, no bitstream error, a held x1 that moved by at most
+0.269 mV, and x1 and x2 at most 0.84 V and 0.62 V. ngspice took 10,303 s (2 h 52 min) for the 2,081
+cycles with 4,100,739 Newton iterations and 581,367 time points (137,218 rejected) over 3,788
+equations, which is 1,970 iterations, 279 time points and 4.95 s per cycle. sine_bs_errors and
+sine_x1_hold are met, and doc/sine_spectrum.png shows this run.
+
 Steps in the hold phases
 ------------------------
 
@@ -980,11 +990,23 @@ thermal and flicker densities from a fit at 100 Hz and 100 kHz.
 
 - A save list ahead of .noise emptied the noise plot, and ngspice then reported 'Too many iterations
   without convergence' with no data. The decks run .noise first and save nothing.
-- At tt the model gives 83.41 dB at -6 dBFS and 80.7 dB at -3 dBFS, and 83.5 dB at -6 dBFS with its
-  noise switched off, so quantization noise (about 35 uV rms in band) dominates the circuit's own
+- At tt the first model gave 83.41 dB at -6 dBFS and 80.7 dB at -3 dBFS, and 83.5 dB at -6 dBFS with
+  its noise switched off, so quantization noise (about 35 uV rms in band) dominates the circuit's own
   (about 21 uV). The noise budget's 21 uV of quantization noise and peak near -3 dBFS are optimistic,
-  and the stretch row of 82 dB keeps only 1.4 to 2 dB. Ten times the flicker density gives 70.8 dB,
-  so the noise path acts as budgeted.
+  and the stretch row of 82 dB has no margin against the spread of the noise draws. Ten times the
+  flicker density gives 70.8 dB, so the noise path acts as budgeted.
+- The first model cost about 340 us of vvp per clock cycle, 280 us of it in 27 Gaussian draws built
+  from 64-bit shifts, and the rest mostly in the loop over the 18 flicker poles, since every variable
+  load and loop index costs hundreds of host instructions in vvp. The draws are now Box-Muller pairs
+  from a 64-bit LCG seeded as before, filled once per cycle, and the pole updates are written out, so
+  a search of 115,136 cycles takes 7.0 s against 41.5 s and finds the same code. With its noise off
+  the model gives the same bitstream bit for bit. With noise on, single records move by up to 1.7 dB
+  with the new draws, within the 1.5 to 2.7 dB spread over seeds 1 to 7, whose means agree within 0.2
+  dB.
+- `make datasheet-plots` on commit f57b9a0 (`signoff sim signoff/okemod.toml model_sndr` on the kit as
+  installed) gave a peak of 81.85 dB at tt, 82.49 dB at slow_cold and 82.00 dB at fast_hot, all at -6
+  or -4 dBFS. peak_sndr (at least 74 dB) is met at every corner. The stretch row of 82 dB is missed at
+  tt by 0.15 dB, a noise draw's worth.
 - The second planted circuit fault had to move a figure of the model. A bleeder of ota1 sized to lose
   its starving cannot, because ota1 is simulated from its layout and a schematic patch leaves it alone.
   ota1's bias left at one finger (a fifth of its current) gave 1.58 MHz and 0.96 V/us and still 83.76
@@ -1049,28 +1071,34 @@ signoff's netlist, so the search sees each sample's transfer from ota1, the trim
 the extracted int1sc, referred to the input as the trim bench refers it. It then extracts the model's
 parameters at the corner and runs the logic's search on the model with that transfer, and prints the
 offset at the code found as residual_mv. Two samples at tt gave 0.18 and 0.36 mV, with the best codes
-0.06 mV and less from zero. A search of 115,136 cycles took 39 s of vvp with the model's noise on,
-about 340 us per cycle, so the 60 runs of this row cost most of the bench's time.
+0.06 mV and less from zero. A search of 115,136 cycles took 39 s of vvp with the first model's noise
+on, most of the bench's time over its 60 runs, and takes 7 s with the faster model (Real-number
+model).
 
 Sign-off status of this circuit
 -------------------------------
 
-CI on a fresh clone of commit 9ddbf4c beside the shared folder, with an empty HOME (`.ci/run`), took
-6,315 s (1 h 45 min 15 s) of wall time on the eight cores. The sine (Sine of the drawn circuit) ran on
-one core beside it for its whole length, and two dc runs (below) for its first 20 minutes, so up to 11
-simulations shared the cores. It printed 66 passed, 0 failed, 'magic drc errors: 0', SIGNOFF PASS for
-int1 and SIGNOFF OPEN for okemod with 26 of 58 spec items passed (the lock compared and the start-up
-fault caught), and `make modulator` met every judged row in its 14 runs with the figures of the
-previous CI: dc runs of 528 cycles took 5,502 to 5,998 s, offset at tt 4,342 s on three cores, power
-377 to 423 s and trim_sign 735 to 784 s. CI on a fresh clone of commit 5cea79c, which differs from
-9ddbf4c only in records, passed at its landing in 5,489 s (91 min 29 s). Every block row is met at tt,
-slow_cold and fast_hot on the extracted ota1 and int1sc: ota1 gain 70.12 dB at worst, unity gain 3.46
-MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz 66.53 dB over 20
-samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us, trim range 12.56
-mV and trim step 0.465 mV at the modulator input, with no operating point noted from the transient
-fallback.
+CI on a fresh clone of commit f57b9a0 beside the shared folder, with an empty HOME (`.ci/run`), took
+5,094 s (84 min 54 s) of wall time on the eight cores, with the sine on one of them for its whole
+length. It printed 106 passed, 0 failed, 'magic drc errors: 0', SIGNOFF PASS for int1 and SIGNOFF OPEN
+for okemod with 35 of 58 spec items passed and the three planted faults caught, and `make modulator`
+met every judged row in its 14 runs. The official run of okemod took 4,969 s itself, since the 60
+trim searches and the block simulations of the model share the cores with the stand-in runs. The
+target of 60 minutes is missed: the seven
+dc runs of 528 cycles each need about 44 CPU minutes at the cost of a cycle on these decks, and with
+the official run beside them each got about half a core.
 
-The whole-modulator runs on the stand-in kit, all on this circuit with the decks as committed:
+Every block row is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc, with the
+figures of the previous circuit (the blocks did not change): ota1 gain 70.12 dB at worst, unity gain
+3.46 MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz 66.53 dB over
+20 samples, ota2 margins 78.13 and 98.03 deg, trimref margin 75.66 deg, start-up 9.94 us, trim range
+12.56 mV and trim step 0.465 mV at the modulator input. In the same official run the model met
+peak_sndr at 81.85, 82.49 and 82.00 dB at tt, slow_cold and fast_hot (the stretch row of 82 dB missed at
+tt), trim_residual at 0.334 mV at worst over the 60 searches (slow_cold, sample 19), logic_bench and
+logic_reset with 0, and the flow with no violation and slack of 1167.4 and 0.317 ns (setup and hold,
+slow) and 1169.9 and 0.095 ns (fast).
+
+The whole-modulator runs on the stand-in kit, on this circuit with the decks of commit e44deaf:
 
 .. list-table::
    :header-rows: 1
@@ -1080,37 +1108,35 @@ The whole-modulator runs on the stand-in kit, all on this circuit with the decks
      - slow_cold
      - fast_hot
    * - power
-     - 80.79 uW
-     - 52.63 uW
-     - 118.12 uW
+     - 80.98 uW
+     - 52.73 uW
+     - 118.74 uW
    * - trim_sign, code 16 to 48
      - 13.64 mV
-     - 13.60 mV
-     - 13.78 mV
+     - 13.61 mV
+     - 13.79 mV
    * - offset, sigma
-     - 2.20 mV over 20 samples (-4.77 to 3.53 mV)
-     - 2.31 mV over 20 samples (-4.94 to 3.78 mV)
-     - 2.14 mV over 20 samples (-4.69 to 3.32 mV)
+     - 2.21 mV over 20 samples (-4.79 to 3.54 mV)
+     - 2.31 mV over 20 samples (-4.94 to 3.76 mV)
+     - 2.14 mV over 20 samples on the decks before (-4.69 to 3.32 mV)
    * - dc, density error
-     - 0.078, 0.039, 0, 0.156 and 0.117% at -0.9, -0.45, 0, 0.45 and 0.9 V
-     - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
-     - 0.117, 0.195, 0.039 and 0.078% at -0.9, 0, 0.45 and 0.9 V
+     - 0.117, 0.039, 0, 0.039 and 0.078% at -0.9, -0.45, 0, 0.45 and 0.9 V
+     - 0.039% at 0.45 V
+     - 0.156% at 0.45 V
+   * - dc, model against transistors
+     - 0.195, 0.195, 0.195, 0.195 and 0% at the same inputs
+     - 0% at 0.45 V
+     - 0.195% at 0.45 V
+   * - sine at -6 dBFS
+     - 89.36 dB
+     -
+     -
 
-No run in this table made a wrong decision or a bitstream error. The held x1 moved by at most 0.26 mV
-at tt, 1.94 mV at slow_cold (dc at -0.9 V) and 0.24 mV at fast_hot (dc at 0.9 V), and in dc x1 reached
-at most 0.83 V and x2 at most 0.67 V (slow_cold, -0.9 V). The sine (Sine of the drawn circuit) made
-one bitstream error and moved the held x1 by 389.8 mV. Offset at tt is from `make modulator` in that
-CI and is the same, sample for sample, as the scratch run without chgtol of the section chgtol in the whole-modulator decks. Offset at slow_cold and
-fast_hot ran by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner C -j 2`, both
-corners at once beside the sine (Sine of the drawn circuit), and took 59 and 66 minutes of wall time
-for fast_hot and slow_cold. An earlier pair of these runs was stopped after ten samples so that CI could
-finish. Its sigma over those ten (2.87 and 2.62 mV) and its extremes are those of the first ten samples
-here. The held x1 moved by at most 0.62 mV at slow_cold and 0.20 mV at fast_hot in them. dc at -0.9, 0 and 0.9 V at slow_cold and fast_hot ran by `tclsh
-scripts/modulator.tcl` (the script of `make modulator`), two beside the offset runs and CI and four
-beside the sine, and took 3,791 to 5,106 s. At 0 V both corners miss the ideal density by one bit of
-the 512 (0.195%). dc at -0.45 V at slow_cold and fast_hot was not run on this circuit.
-
-CI is bound by its CPU time: the seven dc runs of 528 cycles and the 20 offset samples of 48 cycles
-need about 700 CPU minutes when eight simulations share the cores (an estimate from the CPU times read
-during a run), so eight cores cannot finish them within 60 minutes even alone, and the target of 60
-minutes is missed at 91 minutes. The lever left is the cost of a cycle (Cost of a cycle).
+Power, trim_sign, offset at tt and every dc entry are from `make modulator` in that CI, offset at
+slow_cold from `PDK_ROOT=build/kit signoff sim signoff/okemod.toml offset --corner slow_cold -j 3`
+(Steps in the hold phases), and the sine from `make sine` (Sine of the drawn circuit). No run in this
+table made a wrong decision or a bitstream error. The held x1 moved by at most 0.28 mV (dc at
+slow_cold, 0.45 V), and in dc x1 reached at most 0.83 V and x2 at most 0.59 V. Offset at fast_hot and
+dc at -0.9, 0 and 0.9 V at slow_cold and fast_hot were last run on the decks before chgtol and the step
+bound (offset sigma 2.14 mV at fast_hot, density errors at most 0.195%), and dc at -0.45 V at slow_cold
+and fast_hot on neither.

@@ -82,7 +82,7 @@ the drawn first integrator added findings 21 and 22.
      - high
      - Superseded by findings 14 and 19: two leaf cells that abut in a parent int1, the parent checked on its
        own.
-     - not drawn yet, listed in signoff/pending
+     - signoff/int1.toml and `make drc-magic` on the drawn parent int1, as for findings 14 and 19
    * - 10
      - No whole-modulator transient converges with the kit's compiled PSP, which has no Newton limiting.
        Every run stops with 'timestep too small' in the supply ramp or within the first cycles.
@@ -113,11 +113,12 @@ the drawn first integrator added findings 21 and 22.
      - Shorter records (sine 2,048 counted cycles, offset, power and trim_sign 32, dc 512), long spectra on
        the model, and fewer devices in the static trim path (series steering in place of the thermometer
        decoder, trim up-shifters without output buffers, parallel devices merged into fingers).
-       chgtol = 1e-13, which halves the time points, let a held decision latch flip at slow_cold and was
-       not adopted.
+       chgtol = 1e-13 with a maximum step of 50 ns in every whole-modulator deck (chgtol alone let the
+       solver cross a held decision latch at slow_cold).
      - iterations, time points and seconds per cycle and the CI time in the design notes (Cost of a cycle,
-       Sign-off status of this circuit). The targets of 3 s per cycle and of CI within 60 minutes are
-       not met (5.9 s per cycle on a lightly loaded core, CI 91 minutes).
+       Steps in the hold phases, Sign-off status of this circuit). 2,017 iterations and 279 time points
+       per cycle at tt against 2,409 and 448 before. The targets of 3 s per cycle and of CI within 60
+       minutes are not met (4.8 to 4.95 s per cycle beside other runs, CI 85 minutes on commit f57b9a0).
    * - 14
      - A listed parent cell hides its children's layouts, so ota1_ac and ota1_psrr would stay on the
        schematic.
@@ -167,7 +168,9 @@ the drawn first integrator added findings 21 and 22.
      - strobe_hold in clockgen_tr (0.70 ns at tt), the *_bs_errors and *_x1_hold rows, and the whole
        sine at tt on the stand-in (84.84 dB on the first circuit and 80.34 dB with the latch hold load, no
        bitstream error, x1 hold under 0.1 mV, both inside the 80.0 to 89.3 dB that the ideal loop gives on
-       the same record under small offsets, `tclsh scripts/sine_spread.tcl`)
+       the same record under small offsets, `tclsh scripts/sine_spread.tcl`). On the drawn integrator the
+       sine made one bitstream error where the solver crossed a held latch after a long step; with a 50 ns
+       step bound it gave 89.36 dB with none and x1 hold 0.269 mV (design notes, Steps in the hold phases)
    * - 21
      - Cs1's top plate is switched, so ota1's offset reaches the modulator input times (Cs1 + Cp)/Cs1, about
        1.09 with the drawn int1sc. The trim bench read ota1's own offset, so its largest step of 0.469 mV was

@@ -30,7 +30,7 @@ foreach log $logs {
     lappend plots "'$data' using 1:2 with linespoints title '$corner, peak $peak dB'"
 }
 set script [join [list \
-    "set terminal pngcairo size 640,400 font ',9'" \
+    "set terminal pngcairo size 640,400 font ',9' noenhanced" \
     "set output '$image'" \
     "set xrange \[-22:0\]" \
     "set yrange \[60:90\]" \

@@ -27,7 +27,7 @@ foreach table $tables {
 }
 close $channel
 set script [join [list \
-    "set terminal pngcairo size 640,400 font ',9'" \
+    "set terminal pngcairo size 640,400 font ',9' noenhanced" \
     "set output '$image'" \
     "set xrange \[0:63\]" \
     "set xlabel 'trim code'" \

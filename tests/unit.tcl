@@ -257,7 +257,7 @@ expect_error model_bits_absent {::model::read_bits [file join $root tests cases 
 set model_build [file join $root build unit]
 file mkdir $model_build
 set model_program [file join $model_build model_dc.vvp]
-exec iverilog -g2012 -o $model_program [file join $root tests model_dc_tb.sv] [file join $root model okemod_model.sv]
+exec iverilog -g2012 {-DOKEMOD_PARAMS=#(.NOISE(0),.OFFSET_MV(1.5))} -o $model_program [file join $root model dc_tb.sv] [file join $root model okemod_model.sv]
 proc model_density {arguments} {
     set output [exec vvp -n $::model_program {*}$arguments +settle=64]
     if {![regexp {ones (\d+) of (\d+)} $output -> ones count]} {
