@@ -1,5 +1,16 @@
 namespace eval ::icarus {}
 
+# run folder of a bench: signoff's, or build/logic when run by hand
+proc ::icarus::work_folder {root} {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set work [file normalize $::env(SIGNOFF_DIR)]
+    } else {
+        set work [file join $root build logic]
+    }
+    file mkdir $work
+    return $work
+}
+
 # compile sources with iverilog into image, any error or missing file fails
 proc ::icarus::compile {image sources} {
     if {[auto_execok iverilog] eq ""} {

@@ -2,12 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib icarus.tcl]
 
-if {[info exists env(SIGNOFF_DIR)]} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build logic]
-}
-file mkdir $work
+set work [::icarus::work_folder $root]
 set image [file join $work logic_bench.vvp]
 
 cd $root
