@@ -87,7 +87,7 @@ datasheet-plots:
 		"Okemod real-number model, parameters from block simulations (ota1 and int1sc extracted)\n$(SIGNOFF) sim $(CONFIG) model_sndr, corners tt, slow_cold, fast_hot"
 	-$(SIGNOFF) sim $(CONFIG) trim_search -j 4 --out $(DATASHEET)/trim_search
 	tclsh scripts/plot_trim.tcl $(DATASHEET)/trim_search/spec/trim_search tt doc/trim_transfer.png \
-		"Okemod trim transfer, ota1 and int1sc extracted, trim DAC schematic, tt\n$(SIGNOFF) sim $(CONFIG) trim_search --corner tt"
+		"Okemod trim transfer, ota1 and int1sc extracted, trim DAC schematic, tt\n$(SIGNOFF) sim $(CONFIG) trim_search, the tt samples of its three corners"
 
 # transistor-level sine at tt on the stand-in kit, its SNDR and spectrum
 sine: kit layout

@@ -810,8 +810,8 @@ then, for the last pair, with about fifteen, so times compare within a group onl
 The smaller static trim path (471 MOS in place of 538) took 12% off the equations and 15% off the
 time per iteration (7.41 against 8.73 ms in the second group), with the iterations and time points per
 cycle within 2% of the old circuit, so a cycle costs about 0.86 of what it did. chgtol = 1e-13 would
-have taken another 19% off the iterations and half the time points, but it was not adopted (next
-section). The target of 3 s per cycle on an idle core is not met: scaled from the 6.86 s of the first
+have taken another 19% off the iterations and half the time points, but it was not adopted then (next
+section). It was adopted later with a 50 ns step bound (Steps in the hold phases). The target of 3 s per cycle on an idle core is not met: scaled from the 6.86 s of the first
 group, a cycle of this circuit costs about 5.9 s with a few other simulations beside it. Device
 evaluation still takes most of the time, and the blocks that never switch (trim DAC, trim up-shifters,
 trimref, bias and the cal up-shifter) still hold about a third of the devices.
@@ -839,7 +839,8 @@ adopted.
   read -0.89 mV with no error. This is the solver crossing a held latch, as in the section Bitstream
   latch at slow_cold: chgtol loosens the truncation check that rejected such a step.
 
-The decks and comparator_tr therefore keep the default chgtol. The sine that was started with the
+The decks and comparator_tr therefore kept the default chgtol, until the step bound of the section
+Steps in the hold phases made chgtol safe in the decks. The sine that was started with the
 option before this result is kept as a record of its own (section Sine of the drawn circuit), with its
 loop-health figures as the check on it.
 
@@ -866,8 +867,8 @@ end of p2, the bit at the read point was 1, and x1 went from +0.187 V at the end
 the next strobe with the adder at -0.219 V. The held decision therefore changed at or after the end of
 p2 while charge still moved into integrator 1. That is the same kind of failure as the latch flip at
 slow_cold with chgtol = 1e-13 (chgtol in the whole-modulator decks), here on the decks as committed.
-Its cause in the latch or the clock phases was not found before this record was written, and no fix
-is made. Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck
+Its cause was not found before this record was written. It was found later to be the solver, not
+the latch or the clock phases, and fixed by a step bound (Steps in the hold phases). Both rows stand open in signoff/pending. doc/sine_spectrum.png shows this run. The deck
 prints no Newton iteration count, so the cost per cycle stands on the power deck's count (Cost of a
 cycle).
 
