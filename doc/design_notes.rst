@@ -1087,7 +1087,10 @@ met every judged row in its 14 runs. The official run of okemod took 4,969 s its
 trim searches and the block simulations of the model share the cores with the stand-in runs. The
 target of 60 minutes is missed: the seven
 dc runs of 528 cycles each need about 44 CPU minutes at the cost of a cycle on these decks, and with
-the official run beside them each got about half a core.
+the official run beside them each got about half a core. CI on a fresh clone of commit f8eb141,
+which differs from f57b9a0 in records, plot scripts, pending reasons and one shared dc testbench of
+the model, passed in 4,057 s (67 min 37 s) on an otherwise quiet machine, with the same 106 unit tests,
+35 of 58 spec items, three faults caught and 14 stand-in runs met, and every figure as in f57b9a0.
 
 Every block row is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc, with the
 figures of the previous circuit (the blocks did not change): ota1 gain 70.12 dB at worst, unity gain

@@ -113,7 +113,8 @@ drc-magic`, then `signoff run` on signoff/okemod.toml and signoff/int1.toml on t
 beside `make modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time),
 and prints `signoff/pending`. The official run includes the model's SNDR sweep, the 60 trim searches
 on the model, the logic's Icarus benches and the stock OpenROAD flow of the logic, which `make logic`
-and `make flow` also run alone. CI took 84 min 55 s on commit f57b9a0 with the sine beside it, against
+and `make flow` also run alone. CI took 84 min 55 s on commit f57b9a0 with the sine beside it and 67 min 37
+s on commit f8eb141 on a quiet machine, against
 a target of 60 min that the cost of a cycle does not allow yet (design notes, Sign-off status of this
 circuit). It fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
