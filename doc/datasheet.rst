@@ -81,6 +81,11 @@ Operating conditions
      - 1 kohm per side
    * - reference source impedance
      - 10 ohm per side
+   * - supply ramp
+     - vdda and vddd rise from zero in 10 us or longer
+   * - power-up order
+     - vdda rises before, or with, the references and the input, whose pins forward-bias the switch
+       wells while vdda is low
 
 The corners are tt (typical process, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and
 capacitors at their worst case) and fast_hot (ff, 3.6 V, 85 C, best case). Block benches also run at

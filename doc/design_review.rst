@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design started. Each finding below was worked as a concrete case by hand, and
 the plan carries its fix. The last column names the run that covers it. A later review of the plan added
-findings 8 and 9, the review after the first whole circuit ran added findings 10 to 20, and the review of
-the drawn first integrator added findings 21 and 22.
+findings 8 and 9, the review after the first whole circuit ran added findings 10 to 20, the review of
+the drawn first integrator added findings 21 and 22, and a review of the datasheet added finding 23.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +191,9 @@ the drawn first integrator added findings 21 and 22.
        kit's psp model, and every read point is checked for the output common mode.
      - trim at the three corners and at four crossings of the corner ranges (design notes, Trim sweep
        operating points)
+   * - 23
+     - A 1 us supply ramp lifts an up-shifter's lv drain to 1.93 V (bound 1.5 V); references up before
+       vdda forward-bias the switch wells.
+     - medium
+     - Datasheet: ramp 10 us or longer, vdda first.
+     - benches ramp in 10 us
