@@ -1092,6 +1092,29 @@ which differs from f57b9a0 in records, plot scripts, pending reasons and one sha
 the model, passed in 4,057 s (67 min 37 s) on an otherwise quiet machine, with the same 106 unit tests,
 35 of 58 spec items, three faults caught and 14 stand-in runs met, and every figure as in f57b9a0.
 
+CI on fresh clones of commit d23137e, which differs from the landed circuit only in the datasheet and
+the design review, ran twice with nothing else on the machine. Both passed (`rc=0`), in 4,930 s (82 min
+10 s) and 5,381 s (89 min 41 s). The second printed 106 passed, 0 failed, 'magic drc errors: 0' for
+ota1 and for int1, SIGNOFF PASS for int1, SIGNOFF OPEN for okemod with 35 of 58 spec items passed and
+3 of 3 faults caught, and 'make modulator: 14 runs met'. Every figure of the official run and of the
+14 stand-in runs equals the one recorded below. The official run's whole-modulator transients stopped
+with 'timestep too small' at 1.42 to 4.04 us, in the supply ramp, as before. The seven dc runs took
+4,844 to 4,882 s each: `make modulator` starts ten ngspice processes (seven dc runs and the offset run
+on three) beside the official run's own, so each dc run got about half a core, and the dc runs set
+the CI time. The target of 60 minutes is missed in both runs.
+
+What this CI leaves unmet or unjudged:
+
+- the ten rows of signoff/pending: the nine whole-modulator rows, which the official run cannot
+  converge (reasons starting 'tool:'), each met on the stand-in with the figure of the table below, and
+  model_agreement, whose transistor half is the dc bench (at most 0.195% on the stand-in);
+- the stretch row peak_sndr_stretch, which gates nothing: 81.85 dB at tt against at least 82 dB, best
+  82.49 dB at slow_cold (the model, official run);
+- the CI target of 60 minutes (best 67 min 37 s, on commit f8eb141) and the aim of 3 s per cycle (best
+  4.83 s per cycle in the power deck at tt, 4.95 s in the sine);
+- the supply ramp of 10 us or longer and the power-up order with vdda first, which the datasheet states
+  as operating conditions; no bench ramps faster than 10 us or raises the references before vdda.
+
 Every block row is met at tt, slow_cold and fast_hot on the extracted ota1 and int1sc, with the
 figures of the previous circuit (the blocks did not change): ota1 gain 70.12 dB at worst, unity gain
 3.46 MHz, phase margin 68.90 deg, common-mode margin 95.77 deg, supply rejection at 1 kHz 66.53 dB over

@@ -27,7 +27,7 @@ full. Each figure is the worst over the corners, temperatures and samples of its
 integrator (ota1 and int1sc) is drawn, and every bench that holds it simulates its extracted layout
 (capacitance only). Every other block is simulated from its schematic.
 
-- official run: `signoff run signoff/okemod.toml` on the kit as installed, in the CI of commit f57b9a0 (the block rows give the figures of the unchanged blocks).
+- official run: `signoff run signoff/okemod.toml` on the kit as installed, in the CI of commit d23137e (every figure as in the CI of commit f57b9a0).
 - stand-in: the same benches by `PDK_ROOT=build/kit signoff sim signoff/okemod.toml BENCH --corner
   CORNER` on a kit that differs from the installed one only by Newton limiting in its PSP model
   (`make kit`). The kit's compiled PSP cannot converge a whole-modulator transient, so the official run
@@ -113,9 +113,9 @@ drc-magic`, then `signoff run` on signoff/okemod.toml and signoff/int1.toml on t
 beside `make modulator` (the CI subset of whole-modulator runs on the stand-in kit, eight at a time),
 and prints `signoff/pending`. The official run includes the model's SNDR sweep, the 60 trim searches
 on the model, the logic's Icarus benches and the stock OpenROAD flow of the logic, which `make logic`
-and `make flow` also run alone. CI took 84 min 55 s on commit f57b9a0 with the sine beside it and 67 min 37
-s on commit f8eb141 on a quiet machine, against
-a target of 60 min that the cost of a cycle does not allow yet (design notes, Sign-off status of this
+and `make flow` also run alone. CI took 84 min 55 s on commit f57b9a0 with the sine beside it, 67 min 37
+s on commit f8eb141 on a quiet machine, and 82 min 10 s and 89 min 41 s in two runs on commit d23137e
+with nothing beside them, against a target of 60 min that the cost of a cycle does not allow yet (design notes, Sign-off status of this
 circuit). It fails when the official run ends SIGNOFF FAIL or when a stand-in run misses a judged row.
 
 `signoff` is a tool this project needs: it judges the benches against the locked rows of the
